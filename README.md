@@ -23,8 +23,8 @@ On a fresh clone, two commands do everything:
     make          # builds every cell's GDS and LEF and the resistor report, and prints where they are
     make test     # everything CI runs: pytest, the views, the resistor report, then signoff run signoff/ebterm.toml
 
-`make` uses `.venv/bin/python` when it exists and `$PYTHON_EXE` otherwise.
-`.ci/run` makes that virtual environment on `$PYTHON_EXE` with the system site packages, so that klayout is found, installs numpy, scipy and pytest from PyPI, and then calls `make test`.
+Both first make the virtual environment `.venv` on `$PYTHON_EXE`, with the system site packages so that klayout is found, and install numpy, scipy, pytest and the `ebterm` package into it (`make setup`, done once and again after `pyproject.toml` changes).
+`.ci/run` installs the system packages the build calls, runs `make setup` and then `make test`.
 
 The views of a cell are:
 
@@ -46,8 +46,11 @@ The resistor tool reads a GDS, finds every rppd and rsil body with the kit's own
     make res-proof                     # the proof: the squares count against the solver, misses in tests/cases/misses.txt
     ebterm-res FILE.gds [-o FILE.csv]  # any layout (python -m ebterm.res FILE.gds does the same)
 
+Every row names the top cell and the centre of the body, and rows are ordered by place.
 An rhigh body is reported as out of scope.
-PolyRes that forms no body, a body with other than two contacts, and PolyRes without EXTBlock are errors that name the place.
+A body that one method cannot handle keeps its row, with that method's columns empty and the reason in `note`.
+PolyRes that forms no body, a body with other than two contacts, and PolyRes without EXTBlock get a row with their place and the reason.
+`ebterm-res` writes the whole report and then exits non-zero, naming each such body.
 `make cases` writes the shape files of `tests/cases/` again from `tests/cases/make_cases.py`.
 
 ## Sign-off
