@@ -18,7 +18,7 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - A VCMB gate voltage shared from a separate eb_cmfb moves Vcm across its whole window for 3 mV of ground difference.
      - high
      - Each transmitter senses its own CMS and has its own abutted eb_cmfb; only bias current crosses cells.
-     - tx bench rows tx_vcm at ground shifts of -10, 0 and +10 mV (pending: ``ebterm:spec:tx_vcm``, ``plan:cell:eb_cmfb``).
+     - tx_dc bench row tx_vcm at ground shifts of -10, 0 and +10 mV (pending: ``ebterm:spec:tx_vcm``, ``plan:cell:eb_cmfb``).
    * - R2
      - An unclamped ideal loop amplifier settles at VCMB = -14 V with Vcm and Vod inside their limits.
      - high
@@ -28,7 +28,7 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - A short, wide termination half is one third contact resistance.
      - medium
      - Each eb_rterm_s half is 2 um long and 12 um wide, so the ends are 11.9% of the half at tt.
-     - ``tests/test_rterm_bench.py`` (hand calculation against ngspice, ends below 15%); rows rterm_r at tt and ss in ``signoff run``; resistor proof cases (pending: ``plan:res:proof``).
+     - ``tests/test_rterm_bench.py`` (hand calculation against ngspice, ends below 15%); rows rterm_r at tt and ss in ``signoff run``; resistor proof cases rterm_s_half_lower and rterm_s_half_upper in ``make res-proof``.
    * - R4
      - If OpenROAD refuses ebSite beside CoreSite, the kit's cells in the link slice have no row.
      - medium
@@ -43,7 +43,7 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - A 0.44 um Metal1 rail carries 0.44 mA, less than a transmitter needs.
      - medium
      - The template states the limit and ``template.check_rail_current`` enforces it in every generator that draws supply current.
-     - ``tests/test_template.py`` (0.44 mA passes, 0.441 mA fails); tx row vod_mv with parasitics "rc" (pending: ``ebterm:spec:tx_vod``).
+     - ``tests/test_template.py`` (0.44 mA passes, 0.441 mA fails); tx_dc row tx_vod with parasitics "rc" (pending: ``ebterm:spec:tx_vod``).
    * - R7
      - Liberty's 50% threshold lies below a 0.55 V to 0.65 V swing, so level pins have no crossing.
      - medium
@@ -63,23 +63,48 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - One bend alone is about 281 ohm in rppd, so one bent body cannot make a 50 ohm half.
      - medium
      - Each eb_rterm_b half is at least seven U bodies in parallel.
-     - rterm_b bench and LVS, resistor proof case rterm_b_half (pending: ``plan:cell:eb_rterm_b``, ``plan:res:proof``).
+     - rterm_b bench and LVS (pending: ``plan:cell:eb_rterm_b``); resistor proof case rterm_b_half_u in ``make res-proof``.
    * - R11
      - A looser rppd rule reads an rhigh body at 260 ohm per square, and a missing EXTBlock gives an empty, passing report.
      - medium
      - The kit's derivations exactly; rhigh out of scope; no body, a body without two contacts, or no EXTBlock is an error.
-     - resistor tool tests (pending: ``plan:res:deck``).
+     - ``tests/test_res_report.py`` and ``tests/test_res_deck.py`` (an rhigh body reported out of scope; no EXTBlock, no body, one contact and three contacts each fail the run).
    * - R12
      - Device regions belong to no net, so the die's XOR is never empty.
      - low
      - Gate and resistor-body regions are added back to the net shapes before the XOR.
      - the die deck's test on a clean die and on the removed-via fault (pending: ``plan:die:top``, ``plan:fault:die_removed_via``).
+   * - R13
+     - A row with samples and no corners runs at tt alone, so an eb_rx_hyst whose rising trip point moves from 19 mV at tt to 22.8 mV at ss passes while a 20 mV input never switches Y.
+     - high
+     - rx_offset, rx_hyst_rise and rx_hyst_fall name tt and ss, and rx_sens runs at 0.45, 0.60 and 0.75 V through its own bench.
+     - locked rows rx_offset, rx_hyst_rise, rx_hyst_fall and rx_sens (pending: ``ebterm:spec:rx_offset``, ``ebterm:spec:rx_hyst_rise``, ``ebterm:spec:rx_hyst_fall``, ``ebterm:spec:rx_sens``).
+   * - R14
+     - signoff runs a whole deck for every corner, ``at`` value and sample, so transient decks with conditions need about 70 CPU minutes.
+     - high
+     - Each row with conditions has its own bench (tx_dc, tx2_dc, rx_dc, hyst_dc, rx_sens), the data-rate benches run once a corner, and a mismatch row takes 30 samples.
+     - the bench table of the locked limits, and the bench times that the issue landing eb_tx_x1 records (pending: ``plan:cell:eb_tx_x1``).
+   * - R15
+     - A reference that stays off reaches its final value of a few nA at once, and an iref held by a nodeset reads 50 uA on a dead core.
+     - high
+     - start_ok needs every output within 40 uA to 60 uA 10 us after a 1 us and a 1 ms ramp, and iref is read in those ramp runs with no nodeset or initial condition.
+     - rows bias_iref and bias_start at tt and ss (pending: ``ebterm:spec:bias_iref``, ``ebterm:spec:bias_start``).
+   * - R16
+     - The kit's LVS deck gives w = 0 when the two contact edges differ, and its combiner merges the parallel U bodies of an eb_rterm_b half.
+     - medium
+     - The kit deck runs without simplification, each device is matched to its body by geometry, and w = 0 or a missing device is a note, never a number.
+     - the kit-extraction columns of the resistor report and their committed notes list (pending: ``plan:res:kit_lvs_reading``).
+   * - R17
+     - A one-stage eb_cmfb with about 13 degrees of phase margin rings on every edge while the average common mode reads 0.60 V.
+     - medium
+     - The tx and tx2 benches print the highest and lowest common mode at the bit centres of the 32-bit run.
+     - rows tx_vcm_bits and tx2_vcm_bits (pending: ``ebterm:spec:tx_vcm_bits``, ``ebterm:spec:tx2_vcm_bits``).
 
 Second review
 -------------
 
 A second reading of the plan and the specification gave three more cases.
-None of them could be simulated yet, because the receiver and transmitters are not drawn, so each is held open as a rule for the cell it concerns.
+Each is now held by locked rows, which stay in ``signoff/pending`` until the cell they concern is drawn and its bench is written.
 
 .. list-table::
    :header-rows: 1
@@ -88,16 +113,16 @@ None of them could be simulated yet, because the receiver and transmitters are n
    * - case
      - failing case
      - rule for the part
-     - held by
+     - covered by
    * - S1
      - rx_sens is simulated with identical devices, so a small input pair can pass with a real offset above 20 mV (a 2 um by 0.13 um pair has a sigma near 7 mV).
-     - Before eb_rx_cmp is laid out, the rx bench runs with MOS mismatch and fixed seeds, and systematic offset plus three sigma must stay within 20 mV over 0.45 V to 0.75 V common mode.
-     - ``plan:spec:rx_offset_3sigma``
+     - The receiver's offset is measured with MOS mismatch and fixed seeds, and its mean plus and minus three sigma must stay within 20 mV at 0.45 V, 0.60 V and 0.75 V common mode.
+     - row rx_offset (30 samples at tt and ss, rx_dc bench), pending as ``ebterm:spec:rx_offset``
    * - S2
-     - No row checks the data at 1 Gb/s; a slow receiver behind a half-open eye loses bits while every row passes, and draws less energy for it.
-     - The link bench compares Y with the sent 32-bit pattern at 1 Gb/s at tt and ss on extracted cells, and any wrong bit fails the bench instead of printing an energy.
-     - ``plan:spec:link_bits``
+     - No row checks the data at 1 Gb/s, so a slow receiver behind a half-open eye loses bits while every row passes, and draws less energy for it.
+     - The link bench compares Y with the sent 32-bit pattern at 1 Gb/s at tt and ss on extracted cells, and any wrong bit fails.
+     - rows link_errors and link_bits, pending as ``ebterm:spec:link_errors`` and ``ebterm:spec:link_bits``
    * - S3
      - eb_rx_hyst is only checked at 100 mV, so neither its hysteresis nor its 20 mV sensitivity is measured, and no tx row runs on eb_tx_x2.
-     - A bench measures both trip points of eb_rx_hyst over 0.45 V to 0.75 V, and the tx bench runs on eb_tx_x2; both cells stay pending until locked rows exist.
-     - ``plan:spec:rx_hyst_trip``, ``plan:spec:tx_x2_rows``
+     - A bench measures both trip points of eb_rx_hyst at the three common modes, and eb_tx_x2 has rows of its own.
+     - rows rx_hyst_width, rx_hyst_rise, rx_hyst_fall, rx_hyst_idd, rx_hyst_tpd and the tx2 rows, pending as ``ebterm:spec:rx_hyst_*`` and ``ebterm:spec:tx2_*``
