@@ -117,15 +117,18 @@ def touch_segments(contact, body_region)
   segments.sort_by { |first, last| [first.y, first.x, last.y, last.x] }
 end
 
-# Check PolyRes coverage
+# Shapes that give no row numbers are problems with a place; errors stop the report
 errors = []
+problems = []
+
+# Check PolyRes coverage
 all_res = rppd_res.join(rsil_res).join(rhigh_res).data
 polyres_drw.data.each do |shape|
   single = RBA::Region.new(shape)
   if !(single - extblock_drw.data).is_empty?
-    errors.push("PolyRes at #{place(shape.bbox)} is not covered by EXTBlock")
+    problems.push(["PolyRes", shape.bbox, "PolyRes at #{place(shape.bbox)} is not covered by EXTBlock"])
   elsif all_res.interacting(single).is_empty?
-    errors.push("PolyRes at #{place(shape.bbox)} forms no rppd, rsil or rhigh body")
+    problems.push(["PolyRes", shape.bbox, "PolyRes at #{place(shape.bbox)} forms no rppd, rsil or rhigh body"])
   end
 end
 
@@ -139,7 +142,7 @@ kinds.each do |kind, layers|
     if heads.size == 2
       candidates.push({ :kind => kind, :body => body, :heads => heads })
     else
-      errors.push("#{kind} body at #{place(body.bbox)} has #{heads.size} contact(s), needs 2")
+      problems.push([kind, body.bbox, "#{kind} body at #{place(body.bbox)} has #{heads.size} contact(s), needs 2"])
     end
   end
 end
@@ -188,20 +191,20 @@ devices.each do |device|
   end
 end
 
-# Write body and contact records
-lines = []
+# Write the top cell, then body and contact records
+lines = ["top\t#{source.cell_name}"]
 count = 0
 candidates.sort_by { |candidate| reading_order(candidate[:body].bbox) + [candidate[:kind]] }.each do |candidate|
   body = candidate[:body]
   device = candidate[:device]
   if !device
-    errors.push("#{candidate[:kind]} body at #{place(body.bbox)} gave no device")
+    problems.push([candidate[:kind], body.bbox, "#{candidate[:kind]} body at #{place(body.bbox)} gave no device"])
     next
   end
   count += 1
   hull = body.each_point_hull.collect { |point| point_text(point) }.join(" ")
   lines.push(["body", count, candidate[:kind], um(device.parameter("W") / dbu),
-              um(device.parameter("L") / dbu), hull].join("\t"))
+              um(device.parameter("L") / dbu), hull, body.holes].join("\t"))
   candidate[:heads].sort_by { |segments| [segments[0][0].y, segments[0][0].x] }.each do |segments|
     text = segments.collect { |first, last| "#{point_text(first)},#{point_text(last)}" }.join(" ")
     lines.push(["contact", count, text].join("\t"))
@@ -213,7 +216,10 @@ rhigh_res.data.each.collect { |body| body.bbox }.sort_by { |box| reading_order(b
   lines.push("rhigh\t#{box_text(box)}")
 end
 
-# Write errors and the end line
+# Write problems, errors and the end line
+problems.sort_by { |kind, box, message| reading_order(box) + [kind] }.each do |kind, box, message|
+  lines.push(["problem", kind, box_text(box), message].join("\t"))
+end
 errors.each { |message| lines.push("error\t#{message}") }
 lines.push("end\t#{count}")
 File.open($report, "w") { |file| file.write(lines.join("\n") + "\n") }

@@ -14,19 +14,21 @@ Using the tool
     make res-proof                      # the proof over that report
 
 The layout must have one top cell.
-For each body the tool prints and writes:
+For each body the tool prints and writes one row, and the rows are ordered by place (top cell, then the centre's y and x), so the same layout always gives the same report whatever order its shapes were drawn in.
 
 .. list-table::
    :header-rows: 1
 
    * - column
      - meaning
+   * - ``case``, ``cell``, ``x_um``, ``y_um``
+     - the GDS file's name (or the case's name), the top cell and the centre of the body's bounding box in um, so that you can find the body in the layout
    * - ``kl_w_um``, ``kl_l_um``, ``kl_squares``
      - W, L and L/W from KLayout's own resistor extractor, run by ``decks/res_extract.lylvs``
    * - ``sq_squares``, ``corners``
      - the squares count of ``ebterm.res.squares``, and the number of bend corners in it
-   * - ``fd_squares``, ``fd_err_squares``, ``fd_seconds``
-     - the finite-difference value of ``ebterm.res.fdm`` (Richardson estimate), its mesh error bar and the CPU time of its three solves
+   * - ``fd_squares``, ``fd_err_squares``
+     - the finite-difference value of ``ebterm.res.fdm`` (Richardson estimate) and its mesh error bar
    * - ``kit_squares``, ``kit_leff_um``
      - the length that the kit's rppd and rsil models assign to the same shape, ``leff = (b+1) l + (2/kappa weff + ps) b`` with kappa = 1.85, which is 0.54 square per corner
    * - ``magic_squares``, ``magic_l_um``
@@ -37,10 +39,18 @@ For each body the tool prints and writes:
      - the squares count times the sheet resistance of the kit's ``cornerRES.lib`` (rppd 260 and 286, rsil 7 and 7.98 ohm per square at typical and worst case), without and with the ends
    * - ``straight``
      - 1 for a rectangle whose contacts cover two opposite ends
+   * - ``note``
+     - why a method left its columns empty, or why the body has no numbers at all
 
 The lengths in ``kit_leff_um`` and ``magic_l_um`` are squares times the wider contact's width.
 An rhigh body is recognised and printed as out of scope.
-PolyRes that forms no body, a body with other than two contacts, and PolyRes without EXTBlock are errors that name the place, and the tool then writes no report.
+
+A body that one method cannot handle keeps its row.
+That method's columns stay empty and the reason goes into ``note``, while the other methods' numbers stand.
+PolyRes that forms no body, PolyRes without EXTBlock and a body with other than two contacts also get a row with their place and the reason, and no numbers.
+``ebterm-res`` writes the whole report first and then exits non-zero, naming each such body, so one odd body never hides the numbers of the others.
+``make res`` prints the notes of the cases and leaves the judging to ``make res-proof``.
+The solver's CPU time is printed, not written into the report, because it differs from run to run.
 
 How each number is found
 ------------------------
@@ -51,7 +61,11 @@ The GatPoly pieces that touch a body are its contacts, and KLayout's ``resistor_
 For a bent body that rule counts every corner as a full square, the same as Magic's centre line.
 
 The squares count slices the body into rectangles along the current and counts each bend corner as half a square.
-A contact that covers only part of an end is taken as the whole end, a contact on a long side makes the piece under it a corner, and branches that carry no current are left out.
+A contact that covers only part of an end is taken as the whole end, and a contact on a long side makes the piece under it a corner.
+Where the width changes along the current (a step), the rectangles on either side are counted in series, each as its own length over its own width.
+A branch that reaches no contact (a dead end, a stub off a side, a band run on past its contact) carries no current and counts nothing.
+The count cannot tell a wider section in the middle of a bar from such a stub, because neither reaches a contact, so it counts that section at the bar's width.
+A cell that carries current beside a corner, such as a band wider than the leg it turns from, is refused with a note.
 
 The solver rasterises the body on a grid whose lines pass through every body and contact coordinate, holds contact A at 1 V and contact B at 0 V, leaves every other edge insulated and takes R as 1 V over the current into A.
 The current out of B must agree within 0.1%.
@@ -62,7 +76,7 @@ Near a re-entrant corner the observed order is 1.33, and near the end of a side 
 Results
 -------
 
-All figures in this section are from ``make res-proof`` on the cases of ``tests/cases/`` (``build/res/report.csv``).
+All figures in this section are from ``make res-proof`` on the 67 cases of ``tests/cases/`` (``build/res/report.csv``).
 
 Straight bars
 ~~~~~~~~~~~~~
@@ -162,6 +176,64 @@ All three cases are a bar 1 um wide and 5 um long.
 A contact over half an end adds 0.22 square of spreading, which the count leaves out.
 The side contact has a closed form from a conformal map, 5 + ln(2 / (cosh(pi) - 1)) / pi = 4.4694 squares, and the solver's value lies within its error bar of it (``tests/test_res_fdm_pex.py``).
 
+Width steps, stubs and unequal legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The steps are 2 um wide for 4 um and then 1 um wide for 4 um, with contacts across the two far ends.
+The stub, run-on and bulge cases are built on a 1 um wide bar or on the 2-bend meander of the cases above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - shape
+     - KLayout
+     - count
+     - solver
+   * - ``step_centred_rppd``
+     - narrow piece centred on the wide one
+     - 5.667
+     - 6.000
+     - 6.1249 +/- 0.0009
+   * - ``step_edge_rppd``
+     - narrow piece along the left edge
+     - 5.667
+     - 6.000
+     - 6.2498 +/- 0.0007
+   * - ``stub_rppd``
+     - 10 um bar with a 0.5 by 1 um stub off one side
+     - 11.00
+     - 10.00
+     - 9.9606 +/- 0.0007
+   * - ``meander_runon_rppd``
+     - last leg runs on 1 um past contact B, which sits on its side
+     - 14.36
+     - 10.86
+     - 10.903 +/- 0.012
+   * - ``meander_foot_rppd``
+     - end of the last leg runs on 1 um sideways past contact B
+     - 14.36
+     - 11.36
+     - 11.281 +/- 0.009
+   * - ``l_unequal_width_rppd``
+     - L with legs 1 um and 2 um wide, both 10 um outer
+     - 12.33
+     - 13.00
+     - 13.1435 +/- 0.0010
+   * - ``bulge_rppd``
+     - 10 um bar, 2 um wide from y = 3 um to 7 um
+     - 11.00
+     - 10.00
+     - 8.4981 +/- 0.0014
+
+At a step the count reads low, because the current spreads into the wide piece over a length of about its width, and that spreading resistance is left out.
+It is 0.125 square (2.0%) for the centred step and 0.25 square (4.0%) for the step along one edge, where the current must also move sideways.
+Both steps are misses in rppd and rsil.
+Little current enters the dead branches, so counting them as nothing stays within 0.7% of the solver on the stub (+0.40%), the run-on (-0.39%) and the foot (+0.70%).
+The unequal L is 1.1% low, because its corner between legs of 1 um and 2 um is worth more than half a square.
+The bulge is the count's blind spot: a 4 um long section twice as wide carries current like a step and a step back, and the count, which sees no contact on it, reads 17.7% high.
+KLayout's W/L takes W as the mean of the contact widths on the steps and adds the stub's edges to L, so it is wrong on every one of these shapes.
+
 Termination halves
 ~~~~~~~~~~~~~~~~~~
 
@@ -178,7 +250,8 @@ On every other body the squares count must lie within the solver's own error bar
 The largest mesh error bar of any case is 0.30% (``same_side_rppd``), so the margin dominates the tolerance.
 It is set at 2% because the sheet resistance alone moves 10% between the typical and the worst-case corner, and a shape error of a fifth of that is below what a designer sizing an rppd or rsil resistor can act on.
 
-Four bodies miss, and they are kept in ``tests/cases/misses.txt`` with their reasons: the partial end contact in rppd and rsil (4.2% low) and the L with one-square legs in rppd and rsil (2.3% low).
+Ten bodies miss, and they are kept in ``tests/cases/misses.txt`` with their reasons: the partial end contact in rppd and rsil (4.2% low), the L with one-square legs (2.3% low), the centred step (2.0% low), the step along one edge (4.0% low) and the bulge (17.7% high), each in rppd and rsil.
+An empty number fails the proof on a straight bar, and is a miss on any other body, so it must be listed with its reason like any other.
 ``make res-proof`` fails on a miss that is not listed and on a listed one that no longer misses.
 The fault ``tests/faults/corner_full_square.patch`` counts every corner as a whole square, which moves every bent case by 0.44 square a corner, and the proof then fails with new misses (signoff's faults check runs it).
 
@@ -192,6 +265,6 @@ Run time
 --------
 
 The solver's time is CPU time on one core, with the BLAS held to one thread.
-Over all 53 cases its three meshes take 14.5 s together.
+Over the first 53 cases its three meshes took 14.5 s together, as ``make res`` prints.
 The 10-bend meander, the largest case, has 224,768 unknowns at the finest mesh and solves there in 1.6 s, against a budget of 30 s.
 Most of the wall time of ``make res`` is KLayout starting once for each case's deck.

@@ -82,6 +82,14 @@ def odd_grid_bar():
     return shape
 
 
+def holed_bar():
+    """A 3 by 10 um bar with a 1 by 4 um slot in its middle."""
+    shape = case_file("bar_rppd_w1_sq3")
+    shape.body = [(0, 0), (3, 0), (3, 10), (0, 10), (0, 0), (1, 3), (1, 7), (2, 7), (2, 3), (1, 3), (0, 0)]
+    shape.contacts = {"A": [(0, -0.43), (3, -0.43), (3, 0), (0, 0)], "B": [(0, 10), (3, 10), (3, 10.43), (0, 10.43)]}
+    return shape
+
+
 def layouts():
     return {
         "bars": bar_row(),
@@ -91,6 +99,7 @@ def layouts():
         "short_contact": [short_contact()],
         "corner_contact": [corner_contact()],
         "odd_grid": [odd_grid_bar()],
+        "holed": [holed_bar()],
         **{name: [case_file(name)] for name in ERROR_CASES},
     }
 
@@ -182,23 +191,38 @@ def test_rhigh_is_out_of_scope(runs):
     assert extraction.rhigh == [bbox(case_file("rhigh_bar").body)]
 
 
-@pytest.mark.parametrize("name, words", [
-    ("no_extblock", "not covered by EXTBlock"),
-    ("no_body", "forms no rppd, rsil or rhigh body"),
-    ("one_contact", "has 1 contact"),
-    ("three_contacts", "has 3 contact"),
-    ("short_contact", "has 1 contact"),
-    ("corner_contact", "has 1 contact"),
+@pytest.mark.parametrize("name, kind, words", [
+    ("no_extblock", "PolyRes", "not covered by EXTBlock"),
+    ("no_body", "PolyRes", "forms no rppd, rsil or rhigh body"),
+    ("one_contact", "rppd", "has 1 contact"),
+    ("three_contacts", "rppd", "has 3 contact"),
+    ("short_contact", "rppd", "has 1 contact"),
+    ("corner_contact", "rppd", "has 1 contact"),
 ])
-def test_error_names_a_place(runs, name, words):
-    with pytest.raises(DeckError, match=PLACE) as caught:
-        result(runs, name)
-    print(f"res deck: {name}: {caught.value}")
-    assert words in str(caught.value)
+def test_problem_names_a_place(runs, name, kind, words):
+    extraction = result(runs, name)
+    problem, = extraction.problems
+    print(f"res deck: {name}: {problem}")
+    assert extraction.bodies == []
+    assert problem.kind == kind
+    assert re.search(PLACE, problem.message)
+    assert words in problem.message
+    assert problem.box == pytest.approx(bbox(layouts()[name][0].body), abs=1e-4)
+
+
+def test_top_cell_is_reported(runs):
+    assert result(runs, "l_short_rppd").top == "RES"
+
+
+def test_hole_is_counted(runs):
+    body, = result(runs, "holed").bodies
+    print(f"res deck: holed bar: {body.holes} hole(s)")
+    assert body.holes == 1
+    assert result(runs, "l_short_rppd").bodies[0].holes == 0
 
 
 def test_garbled_gds(runs):
-    with pytest.raises(DeckError, match="exit code"):
+    with pytest.raises(DeckError, match="not a readable GDS"):
         result(runs, "garbled")
 
 
@@ -215,10 +239,12 @@ def test_klayout_missing(tmp_path, monkeypatch):
         deck.extract(gds, str(tmp_path))
 
 
-GOOD_REPORT = """body\t1\trppd\t1\t3\t0,0 0,3 1,3 1,0
+GOOD_REPORT = """top\tRES
+body\t1\trppd\t1\t3\t0,0 0,3 1,3 1,0\t0
 contact\t1\t0,0,1,0
 contact\t1\t0,3,1,3
 rhigh\t5,0,6,3
+problem\trsil\t8,0,9,3\trsil body at (8.5, 1.5) has 1 contact(s), needs 2
 end\t1
 """
 
@@ -230,14 +256,23 @@ def test_parser_reads_a_report():
     assert body.polygon == [(0, 0), (0, 3), (1, 3), (1, 0)]
     assert body.contacts == [[((0, 0), (1, 0))], [((0, 3), (1, 3))]]
     assert extraction.rhigh == [(5, 0, 6, 3)]
+    assert extraction.top == "RES"
+    problem, = extraction.problems
+    assert (problem.kind, problem.box) == ("rsil", (8, 0, 9, 3))
 
 
 @pytest.mark.parametrize("text, words", [
-    (GOOD_REPORT.replace("contact\t1\t0,3,1,3", "contact\t1\t0,3;1,3"), "report line 3"),
+    (GOOD_REPORT.replace("contact\t1\t0,3,1,3", "contact\t1\t0,3;1,3"), "report line 4"),
+    (GOOD_REPORT.replace("top\tRES\n", ""), "does not start with the top cell"),
+    (GOOD_REPORT.replace("1,0\t0\n", "1,0\n"), "cannot read"),
+    (GOOD_REPORT.replace("1,0\t0\n", "1,0\tnone\n"), "not a whole number"),
+    (GOOD_REPORT.replace("problem\trsil", "problem\trhigh"), "unknown kind"),
+    (GOOD_REPORT.replace("\trsil body at (8.5, 1.5) has 1 contact(s), needs 2", "\t"), "cannot read"),
+    ("", "report is empty"),
     (GOOD_REPORT.replace("rhigh", "rhi gh"), "cannot read"),
     (GOOD_REPORT.replace("end\t1\n", ""), "no end line"),
     (GOOD_REPORT.replace("end\t1", "end\t2"), "ends with 2 bodies"),
-    (GOOD_REPORT + "body\t2\trppd\t1\t3\t0,0 0,3 1,3\n", "after the end line"),
+    (GOOD_REPORT + "body\t2\trppd\t1\t3\t0,0 0,3 1,3\t0\n", "after the end line"),
     (GOOD_REPORT.replace("contact\t1\t0,3,1,3\n", ""), "1 contact"),
     (GOOD_REPORT.replace("end", "error\tone_contact body at (0.5, 1.5) has 1 contact(s), needs 2\nend"),
      "at (0.5, 1.5) has 1 contact"),

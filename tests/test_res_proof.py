@@ -2,10 +2,12 @@ import pytest
 
 from ebterm.res import fdm, proof, squares
 
-HEADER = "case,kl_squares,sq_squares,fd_squares,fd_err_squares,straight\n"
+HEADER = "case,kl_squares,sq_squares,fd_squares,fd_err_squares,straight,note\n"
 
 
 def report(tmp_path, lines, header=HEADER):
+    # lines without a note get an empty one
+    lines = [line + "," if line.count(",") == 5 and header == HEADER else line for line in lines]
     path = tmp_path / "report.csv"
     path.write_text(header + "".join(line + "\n" for line in lines))
     return str(path)
@@ -63,6 +65,8 @@ def test_listed_miss_not_in_report_fails(tmp_path):
     ([], HEADER),
     (["a,1,1,1,0,1", "a,1,1,1,0,1"], HEADER),
     (["a,1,1,1,0"], "case,kl_squares,sq_squares,fd_squares,fd_err_squares\n"),
+    (["a,1,1,1,0,1"], "case,kl_squares,sq_squares,fd_squares,fd_err_squares,straight\n"),
+    (["b,12,,10,0.05,0,"], HEADER),
 ])
 def test_garbled_report_fails(tmp_path, lines, header):
     with pytest.raises(proof.ProofError):
@@ -93,10 +97,25 @@ def test_corner_fault_would_be_caught():
     count = squares.count(body, contact_a, contact_b)
     whole = count.straight + count.corners * 1.0
     row = {"case": "l", "kl": 3.0, "sq": whole, "fd": solved.squares, "fd_err": solved.error, "straight": False}
-    assert proof.judge(row)[0] is False
+    assert proof.judge(row)[0] == "miss"
 
 
 def test_contact_past_the_body_fails():
     body = [(0, 0), (3, 0), (3, 1), (0, 1)]
     with pytest.raises(fdm.FdmError):
         fdm.solve(body, [((0, 0), (0, 1.01))], [((3, 0), (3, 1))], 8)
+
+
+def test_empty_number_on_bent_case_is_a_miss(tmp_path):
+    line = "b,12,,10,0.05,0,squares count: outside what the count handles"
+    lines, failures = verdicts(tmp_path, [line])
+    assert failures and "new miss: b" in failures[0]
+    lines, failures = verdicts(tmp_path, [line], "b  the count cannot place a cell beside a corner\n")
+    assert failures == []
+    assert lines[0].startswith("miss")
+
+
+@pytest.mark.parametrize("line", ["a,1,,1,0,1,squares count: no", "a,1,1,,,1,solver: no"])
+def test_empty_number_on_straight_bar_fails_even_when_listed(tmp_path, line):
+    _, failures = verdicts(tmp_path, [line], "a  listed\n")
+    assert failures and "straight bar without a number" in failures[0]

@@ -1,3 +1,4 @@
+import copy
 import csv
 import os
 
@@ -60,14 +61,18 @@ def test_csv_has_every_column(rows, tmp_path):
     with open(path) as handle:
         read = list(csv.DictReader(handle))
     assert list(read[0].keys()) == report.COLUMNS
+    assert "fd_seconds" not in report.COLUMNS
     assert len(read) == len(rows)
 
 
 @pytest.mark.parametrize("name", ["no_extblock", "no_body", "one_contact", "three_contacts"])
-def test_error_case_fails_the_run(name, tmp_path):
-    with pytest.raises(report.ReportError) as error:
-        report.run_cases([os.path.join(CASES, "errors", name + ".shape")], str(tmp_path), 1)
-    assert name in str(error.value)
+def test_error_case_keeps_a_row_with_its_place(name, tmp_path):
+    found = report.run_cases([os.path.join(CASES, "errors", name + ".shape")], str(tmp_path), 1)
+    row, = found
+    print(f"{name}: {row['note']}")
+    assert row["case"] == name
+    assert row["note"] and f"({row['x_um']:g}, {row['y_um']:g})" in row["note"]
+    assert row["kl_squares"] == row["sq_squares"] == row["fd_squares"] == ""
 
 
 def test_garbled_shape_file_fails_the_run(tmp_path):
@@ -92,12 +97,76 @@ def test_cli_reads_a_gds_with_two_bodies(tmp_path, capsys):
     halves = [shapes.read(case("rterm_s_half_lower")), shapes.read(case("rterm_s_half_upper"))]
     gds = shapes.to_gds(halves, str(tmp_path / "halves.gds"))
     assert cli.main([gds, "-o", str(tmp_path / "halves.csv"), "--workdir", str(tmp_path / "work")]) == 0
-    printed = capsys.readouterr().out
-    assert printed.count("halves#") == 2
+    with open(tmp_path / "halves.csv") as handle:
+        read = list(csv.DictReader(handle))
+    assert [(row["case"], row["cell"]) for row in read] == [("halves", "RES")] * 2
+    places = [value for row in read for value in (float(row["x_um"]), float(row["y_um"]))]
+    expected = sorted(((left + right) / 2, (bottom + top) / 2)
+                      for left, bottom, right, top in (box(half.body) for half in halves))
+    assert places == pytest.approx([value for place in sorted(expected, key=lambda place: place[::-1])
+                                    for value in place])
+    assert "halves" in capsys.readouterr().out
 
 
-def test_cli_fails_on_missing_gds(tmp_path):
+def box(points):
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def moved(shape, dx):
+    shape = copy.deepcopy(shape)
+    shape.body = [(x + dx, y) for x, y in shape.body]
+    shape.contacts = {label: [(x + dx, y) for x, y in points] for label, points in shape.contacts.items()}
+    return shape
+
+
+def wrapped_bar():
+    """A bar whose contact A wraps round its lower left corner, which the count refuses."""
+    return shapes.Shape("wrapped", "rppd", [(0, 0), (5, 0), (5, 1), (0, 1)],
+                        {"A": [(-0.43, -0.43), (1, -0.43), (1, 0), (0, 0), (0, 1), (-0.43, 1)],
+                         "B": [(5, 0), (5.43, 0), (5.43, 1), (5, 1)]})
+
+
+def test_body_the_count_refuses_keeps_both_rows(tmp_path, capsys):
+    ordinary = shapes.read(case("bar_rppd_w1_sq3"))
+    gds = shapes.to_gds([ordinary, moved(wrapped_bar(), 10)], str(tmp_path / "two.gds"))
+    status = cli.main([gds, "-o", str(tmp_path / "two.csv"), "--workdir", str(tmp_path / "work")])
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert status == 1
+    with open(tmp_path / "two.csv") as handle:
+        read = {row["x_um"]: row for row in csv.DictReader(handle)}
+    assert set(read) == {"0.5", "12.5"}
+    assert float(read["0.5"]["sq_squares"]) == pytest.approx(3.0) and read["0.5"]["note"] == ""
+    refused = read["12.5"]
+    assert refused["sq_squares"] == "" and "squares count" in refused["note"]
+    assert float(refused["kl_squares"]) > 0 and float(refused["fd_squares"]) > 0
+    assert "rppd body at (12.5, 0.5)" in printed.err
+
+
+def test_drawing_order_gives_the_same_report(tmp_path):
+    first = shapes.read(case("l_short_rppd"))
+    second = moved(shapes.read(case("bar_rsil_w1_sq3")), 20)
+    texts = []
+    for name, drawn in (("ab", [first, second]), ("ba", [second, first])):
+        gds = shapes.to_gds(drawn, str(tmp_path / name / "both.gds"))
+        assert cli.main([gds, "-o", str(tmp_path / name / "both.csv"), "--workdir", str(tmp_path / name / "work")]) == 0
+        texts.append((tmp_path / name / "both.csv").read_text())
+    assert texts[0] == texts[1]
+    assert texts[0].count("\n") == 3
+
+
+def test_cli_fails_on_garbled_gds(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(range(256)) * 8)
+    assert cli.main([str(garbled), "--workdir", str(tmp_path / "work")]) == 1
+    assert "not a readable GDS" in capsys.readouterr().err
+
+
+def test_cli_fails_on_missing_gds(tmp_path, capsys):
     assert cli.main([str(tmp_path / "none.gds")]) == 1
+    assert "no such file" in capsys.readouterr().err
 
 
 def test_cli_fails_on_error_case(tmp_path):

@@ -237,15 +237,74 @@ def test_stub_counts_nothing(stub):
     assert result.dead_area_um2 == pytest.approx(1.0, rel=1e-9)
 
 
+# count width steps in series
+
+@pytest.mark.parametrize("swap", [False, True], ids=["a_wide", "b_wide"])
+@pytest.mark.parametrize("body, contact_a, contact_b, expected", [
+    ([(0, 0), (2, 0), (2, 2), (1, 2), (1, 5), (0, 5)], rect(0, -0.43, 2, 0), rect(0, 5, 1, 5.43), 2 / 2 + 3 / 1),
+    ([(0, 0), (2, 0), (2, 2), (1.5, 2), (1.5, 5), (0.5, 5), (0.5, 2), (0, 2)],
+     rect(0, -0.43, 2, 0), rect(0.5, 5, 1.5, 5.43), 2 / 2 + 3 / 1),
+    ([(0, 0), (2, 0), (2, 2), (1, 2), (1, 3), (2, 3), (2, 5), (0, 5)],
+     rect(0, -0.43, 2, 0), rect(0, 5, 2, 5.43), 2 / 2 + 1 / 1 + 2 / 2),
+    ([(0, 0), (3, 0), (3, 1), (2.5, 1), (2.5, 2), (2, 2), (2, 4), (1, 4), (1, 2), (0.5, 2), (0.5, 1), (0, 1)],
+     rect(0, -0.43, 3, 0), rect(1, 4, 2, 4.43), 1 / 3 + 1 / 2 + 2 / 1),
+], ids=["edge_step", "centred_step", "notch", "two_steps"])
+def test_width_steps_in_series(body, contact_a, contact_b, expected, swap):
+    if swap:
+        contact_a, contact_b = contact_b, contact_a
+    result = count_polygons(body, contact_a, contact_b)
+    assert result.squares == pytest.approx(expected, rel=1e-9)
+    assert result.corners == 0
+    assert result.dead_area_um2 == 0
+
+
+def test_narrower_step_counts_more():
+    wide = count_polygons([(0, 0), (2, 0), (2, 2), (1, 2), (1, 5), (0, 5)], rect(0, -0.43, 2, 0), rect(0, 5, 1, 5.43))
+    narrow = count_polygons([(0, 0), (2, 0), (2, 2), (0.5, 2), (0.5, 5), (0, 5)],
+                            rect(0, -0.43, 2, 0), rect(0, 5, 0.5, 5.43))
+    assert narrow.squares == pytest.approx(2 / 2 + 3 / 0.5, rel=1e-9)
+    assert narrow.squares > wide.squares
+
+
+# ignore dead branches
+
+def test_band_run_on_past_side_contact_counts_nothing():
+    body = rect(0, 0, 1, 6)
+    result = count_polygons(body, rect(0, -0.43, 1, 0), rect(1, 4, 1.43, 5))
+    plain = count_polygons(rect(0, 0, 1, 5), rect(0, -0.43, 1, 0), rect(1, 4, 1.43, 5))
+    assert result.squares == pytest.approx(plain.squares, rel=1e-9)
+    assert result.squares == pytest.approx(4 + 0.5, rel=1e-9)
+    assert result.dead_area_um2 == pytest.approx(1.0, rel=1e-9)
+
+
+def test_offset_stubs_on_both_sides_count_nothing():
+    body = [(0, 0), (1, 0), (1, 2), (2, 2), (2, 3), (1, 3), (1, 10), (0, 10), (0, 2.5), (-1, 2.5), (-1, 1.5), (0, 1.5)]
+    result = count_polygons(body, rect(0, -0.43, 1, 0), rect(0, 10, 1, 10.43))
+    assert result.squares == pytest.approx(10, rel=1e-9)
+    assert result.dead_area_um2 == pytest.approx(2.0, rel=1e-9)
+
+
+def test_bulge_reaching_no_contact_is_taken_as_a_stub():
+    body = [(0, 0), (1, 0), (1, 3), (2, 3), (2, 7), (1, 7), (1, 10), (0, 10)]
+    result = count_polygons(body, rect(0, -0.43, 1, 0), rect(0, 10, 1, 10.43))
+    assert result.squares == pytest.approx(10, rel=1e-9)
+    assert result.dead_area_um2 == pytest.approx(4.0, rel=1e-9)
+
+
+def test_unequal_legs_count_corner_as_half_square():
+    body = [(0, 0), (2, 0), (2, 5), (5, 5), (5, 6), (0, 6)]
+    result = count_polygons(body, rect(0, -0.43, 2, 0), rect(5, 5, 5.43, 6))
+    assert result.squares == pytest.approx(5 / 2 + 0.5 + 3 / 1, rel=1e-9)
+    assert result.corners == 1
+
+
 # reject shapes outside the count
 
 @pytest.mark.parametrize("body, contact_a, contact_b", [
-    ([(0, 0), (2, 0), (2, 2), (1, 2), (1, 3), (2, 3), (2, 5), (0, 5)], rect(0, -0.43, 2, 0), rect(0, 5, 2, 5.43)),
-    ([(0, 0), (2, 0), (2, 2), (1, 2), (1, 5), (0, 5)], rect(0, -0.43, 2, 0), rect(0, 5, 1, 5.43)),
     ([(0, -5), (1, -5), (1, 0), (10, 0), (10, 1), (9.5, 1), (9.5, 2), (0, 2)],
      rect(0, -5.43, 1, -5), rect(10, 0, 10.43, 1)),
-], ids=["notch", "width_step", "leg_split_lengthwise"])
-def test_not_single_width_fails(body, contact_a, contact_b):
+], ids=["leg_split_lengthwise"])
+def test_live_cell_beside_a_corner_fails(body, contact_a, contact_b):
     with pytest.raises(sq.SquaresError, match="outside what the count handles"):
         count_polygons(body, contact_a, contact_b)
 

@@ -5,7 +5,7 @@ import os
 import sys
 import tempfile
 
-from ebterm.res import deck, fdm, report, squares
+from ebterm.res import deck, report
 
 
 def main(argv=None):
@@ -19,12 +19,13 @@ def main(argv=None):
         print(f"ebterm-res: {args.gds}: no such file", file=sys.stderr)
         return 1
     workdir = args.workdir or tempfile.mkdtemp(prefix="ebterm-res-")
-    name = os.path.splitext(os.path.basename(args.gds))[0]
     try:
-        rows, rhigh = report.gds_rows(args.gds, workdir, report.sheet_resistances(), case=name)
-    except (report.ReportError, deck.DeckError, squares.SquaresError, fdm.FdmError) as error:
+        rows, rhigh, seconds = report.gds_rows(args.gds, workdir, report.sheet_resistances())
+    except (report.ReportError, deck.DeckError) as error:
         print(f"ebterm-res: {error}", file=sys.stderr)
         return 1
+
+    # print and write every row before judging any
     for row in rows:
         print(report.table_line(row))
     for place in rhigh:
@@ -32,6 +33,15 @@ def main(argv=None):
     if args.output:
         report.write_csv(rows, args.output)
         print(f"ebterm-res: report in {args.output}")
+
+    # fail on every body that a method could not handle
+    noted = report.noted(rows)
+    for row in noted:
+        print(f"ebterm-res: {row['kind']} body at ({row['x_um']:g}, {row['y_um']:g}) in {row['cell']}: "
+              f"{row['note']}", file=sys.stderr)
+    if noted:
+        print(f"ebterm-res: {len(noted)} of {len(rows)} bodies not fully reported", file=sys.stderr)
+        return 1
     return 0
 
 

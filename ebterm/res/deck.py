@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(ROOT, "decks", "res_extract.lylvs")
 KINDS = ("rppd", "rsil")
@@ -25,12 +27,22 @@ class Body:
     l_um: float
     polygon: list
     contacts: list = field(default_factory=list)
+    holes: int = 0
+
+
+@dataclass
+class Problem:
+    kind: str
+    box: tuple
+    message: str
 
 
 @dataclass
 class Extraction:
+    top: str = ""
     bodies: list = field(default_factory=list)
     rhigh: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
 
 
 def numbers(text, count, where):
@@ -65,20 +77,27 @@ def parse_report(text):
     end_count = None
 
     # read records
+    top = None
     for number, line in enumerate(text.splitlines(), 1):
         where = f"report line {number}"
         if end_count is not None:
             raise DeckError(f"{where}: {line!r} after the end line")
         fields = line.split("\t")
         key = fields[0]
-        if key == "body" and len(fields) == 6:
+        if number == 1:
+            if key != "top" or len(fields) != 2 or not fields[1]:
+                raise DeckError(f"{where}: the report does not start with the top cell")
+            top = fields[1]
+        elif key == "body" and len(fields) == 7:
             index = int_field(fields[1], where)
             if index != len(extraction.bodies) + 1:
                 raise DeckError(f"{where}: body {index} out of order")
             if fields[2] not in KINDS:
                 raise DeckError(f"{where}: unknown kind {fields[2]!r}")
             width, length = (float_field(value, where) for value in fields[3:5])
-            extraction.bodies.append(Body(index, fields[2], width, length, polygon_from(fields[5], where)))
+            holes = int_field(fields[6], where)
+            extraction.bodies.append(Body(index, fields[2], width, length, polygon_from(fields[5], where),
+                                          holes=holes))
         elif key == "contact" and len(fields) == 3:
             index = int_field(fields[1], where)
             if not extraction.bodies or index != extraction.bodies[-1].index:
@@ -88,6 +107,10 @@ def parse_report(text):
             extraction.bodies[-1].contacts.append(edges_from(fields[2], where))
         elif key == "rhigh" and len(fields) == 2:
             extraction.rhigh.append(numbers(fields[1], 4, where))
+        elif key == "problem" and len(fields) == 4 and fields[3]:
+            if fields[1] not in KINDS + ("PolyRes",):
+                raise DeckError(f"{where}: unknown kind {fields[1]!r}")
+            extraction.problems.append(Problem(fields[1], numbers(fields[2], 4, where), fields[3]))
         elif key == "error" and len(fields) == 2 and fields[1]:
             errors.append(fields[1])
         elif key == "end" and len(fields) == 2:
@@ -96,6 +119,9 @@ def parse_report(text):
             raise DeckError(f"{where}: cannot read {line!r}")
 
     # check completeness
+    if top is None:
+        raise DeckError("report is empty")
+    extraction.top = top
     if end_count is None:
         raise DeckError("report has no end line, so it was cut short")
     if end_count != len(extraction.bodies):
@@ -131,6 +157,16 @@ def extract(gds_path, workdir):
         raise DeckError("klayout is not on PATH, so the resistor deck cannot run")
     if not os.path.isfile(DECK):
         raise DeckError(f"{DECK}: deck is missing")
+
+    # read the layout first, so a garbled file gets a plain message
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise DeckError(f"{gds_path}: not a readable GDS or OASIS layout ({str(error).splitlines()[0]})") from None
+    tops = [cell.name for cell in layout.top_cells()]
+    if len(tops) != 1:
+        raise DeckError(f"{gds_path}: {len(tops)} top cells ({', '.join(tops) or 'none'}), the tool reads one")
 
     # remove a stale report before the run
     os.makedirs(workdir, exist_ok=True)

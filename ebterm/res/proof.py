@@ -13,7 +13,8 @@ STRAIGHT_AGREEMENT = 0.01
 # the solver's own mesh error (the study gives the reason for the value)
 MARGIN = 0.02
 
-NEEDED = ("case", "kl_squares", "sq_squares", "fd_squares", "fd_err_squares", "straight")
+NEEDED = ("case", "kl_squares", "sq_squares", "fd_squares", "fd_err_squares", "straight", "note")
+METHODS = {"kl": "kl_squares", "sq": "sq_squares", "fd": "fd_squares", "fd_err": "fd_err_squares"}
 
 
 class ProofError(RuntimeError):
@@ -48,14 +49,12 @@ def read_report(path):
         for line, row in enumerate(reader, 2):
             if None in row or any(value is None for value in row.values()):
                 raise ProofError(f"{path} line {line}: wrong number of fields")
-            rows.append({
-                "case": row["case"],
-                "kl": number(row, "kl_squares", line),
-                "sq": number(row, "sq_squares", line),
-                "fd": number(row, "fd_squares", line),
-                "fd_err": number(row, "fd_err_squares", line),
-                "straight": flag(row, "straight", line),
-            })
+            entry = {"case": row["case"], "straight": flag(row, "straight", line), "note": row["note"]}
+            for key, column in METHODS.items():
+                entry[key] = None if row[column] == "" else number(row, column, line)
+            if any(entry[key] is None for key in METHODS) and not row["note"]:
+                raise ProofError(f"{path} line {line}: a number is missing and the note gives no reason")
+            rows.append(entry)
     if not rows:
         raise ProofError(f"{path}: no bodies")
     names = [row["case"] for row in rows]
@@ -83,17 +82,23 @@ def read_misses(path):
 
 
 def judge(row):
-    """(passes, words) for one body."""
+    """("ok", "miss" or "fail", words) for one body; a straight bar without a number fails outright."""
+    empty = [key for key in METHODS if row[key] is None]
+    if empty:
+        words = f"no {', '.join(empty)} number ({row['note']})"
+        return ("fail" if row["straight"] else "miss"), words
     fd = row["fd"]
     if fd <= 0:
-        return False, f"solver gives {fd:g} squares"
+        return "miss", f"solver gives {fd:g} squares"
     if row["straight"]:
         worst = max(abs(row["kl"] - fd), abs(row["sq"] - fd), abs(row["kl"] - row["sq"])) / fd
-        return worst <= STRAIGHT_AGREEMENT, f"straight, largest spread {100 * worst:.3f}% (limit {100 * STRAIGHT_AGREEMENT:g}%)"
+        state = "ok" if worst <= STRAIGHT_AGREEMENT else "miss"
+        return state, f"straight, largest spread {100 * worst:.3f}% (limit {100 * STRAIGHT_AGREEMENT:g}%)"
     tolerance = row["fd_err"] + MARGIN * fd
     off = row["sq"] - fd
-    return abs(off) <= tolerance, (f"not straight, squares count {100 * off / fd:+.3f}% from the solver "
-                                   f"(limit {100 * tolerance / fd:.3f}%)")
+    state = "ok" if abs(off) <= tolerance else "miss"
+    return state, (f"not straight, squares count {100 * off / fd:+.3f}% from the solver "
+                   f"(limit {100 * tolerance / fd:.3f}%)")
 
 
 def prove(rows, misses):
@@ -101,13 +106,17 @@ def prove(rows, misses):
     lines, failures = [], []
     cases = {row["case"] for row in rows}
     for row in sorted(rows, key=lambda row: row["case"]):
-        passes, words = judge(row)
-        if passes and row["case"] in misses:
+        state, words = judge(row)
+        listed = row["case"] in misses
+        if state == "fail":
+            failures.append(f"straight bar without a number: {row['case']}, {words}")
+            lines.append(f"FAIL   {row['case']:<24} {words}")
+        elif state == "ok" and listed:
             failures.append(f"listed miss no longer misses: {row['case']}, {words}")
             lines.append(f"FIXED  {row['case']:<24} {words}")
-        elif passes:
+        elif state == "ok":
             lines.append(f"ok     {row['case']:<24} {words}")
-        elif row["case"] in misses:
+        elif listed:
             lines.append(f"miss   {row['case']:<24} {words} (listed: {misses[row['case']]})")
         else:
             failures.append(f"new miss: {row['case']}, {words}")

@@ -369,21 +369,51 @@ def _route(cells, links, from_a, to_b):
     return path, best[path[0]][2], exit_side
 
 
-def _check_single_width(cells, links, path, from_a, to_b):
+def _check_contacts(cells, path, from_a, to_b):
     on_path = set(path)
     for label, touching, allowed in (("A", from_a, path[0]), ("B", to_b, path[-1])):
         for number in touching:
             if number in on_path and number != allowed:
-                raise SquaresError(f"body is not a single-width path: contact {label} also feeds "
-                                   f"{_box_um(cells[number])} further along the path; "
+                raise SquaresError(f"contact {label} also feeds {_box_um(cells[number])} further along the path; "
                                    "this shape is outside what the count handles")
         if len(touching.get(allowed, {})) > 1:
             raise SquaresError(f"contact {label} covers two sides of {_box_um(cells[allowed])}; "
                                "this shape is outside what the count handles")
 
-    # group the cells off the path
-    seen = set()
-    dead = []
+
+def _directions(cells, links, path, entry_side, exit_side):
+    """Entry and exit side of every cell on the path."""
+    sides = []
+    for place, number in enumerate(path):
+        enter = entry_side if place == 0 else links[number][path[place - 1]]
+        leave = exit_side if place == len(path) - 1 else links[number][path[place + 1]]
+        if enter == leave:
+            raise SquaresError(f"current enters and leaves {_box_um(cells[number])} on the same side; "
+                               "this shape is outside what the count handles")
+        sides.append((enter, leave))
+    return sides
+
+
+def _runs(cells, path, sides):
+    """Run number of each path cell: straight cells in line with the same span across share one."""
+    runs, run, last = [], -1, None
+    for number, (enter, leave) in zip(path, sides):
+        x1, y1, x2, y2 = cells[number]
+        if OPPOSITE[enter] == leave:
+            key = ("x", y1, y2) if enter in ("left", "right") else ("y", x1, x2)
+        else:
+            key = None
+        if key is None or key != last:
+            run += 1
+        runs.append(run)
+        last = key
+    return runs
+
+
+def _side_groups(cells, links, path, runs, fed_cells):
+    """Cells off the path that carry current, and the area of those that do not."""
+    on_path = {number: place for place, number in enumerate(path)}
+    seen, live, dead = set(), set(), []
     for start in range(len(cells)):
         if start in on_path or start in seen:
             continue
@@ -396,14 +426,36 @@ def _check_single_width(cells, links, path, from_a, to_b):
                 if other not in on_path and other not in seen:
                     seen.add(other)
                     stack.append(other)
-        joins = {other for number in group for other in links[number] if other in on_path}
-        fed = any(number in from_a or number in to_b for number in group)
-        if fed or len(joins) > 1:
-            raise SquaresError(f"body is not a single-width path: current can also flow through "
-                               f"{_box_um(cells[min(group)])} beside the path; "
-                               "this shape is outside what the count handles")
-        dead += group
-    return dead
+
+        # a group that reaches no contact and hangs off one straight run is a dead end
+        fed = any(number in fed_cells for number in group)
+        joined = {runs[on_path[other]] for number in group for other in links[number] if other in on_path}
+        if fed or len(joined) > 1:
+            live.update(group)
+        else:
+            dead += group
+    return live, dead
+
+
+def _widen(cells, links, number, flow, live, claimed):
+    """Live cells beside a straight path cell over its whole length, and their width."""
+    x1, y1, x2, y2 = cells[number]
+    span = (y1, y2) if flow == "y" else (x1, x2)
+    beside = ("left", "right") if flow == "y" else ("bottom", "top")
+    width = (x2 - x1) if flow == "y" else (y2 - y1)
+    stack = [number]
+    while stack:
+        current = stack.pop()
+        for other, side in sorted(links[current].items()):
+            if side not in beside or other not in live or other in claimed:
+                continue
+            ox1, oy1, ox2, oy2 = cells[other]
+            if ((oy1, oy2) if flow == "y" else (ox1, ox2)) != span:
+                continue
+            claimed.add(other)
+            width += (ox2 - ox1) if flow == "y" else (oy2 - oy1)
+            stack.append(other)
+    return width
 
 
 def count(body_points, contact_a_edges, contact_b_edges):
@@ -415,25 +467,40 @@ def count(body_points, contact_a_edges, contact_b_edges):
     contact when that edge is longer than the body's depth straight in from the
     contact, and the cells behind it are then also sliced at the contact's ends.
     A partial contact on a shorter edge is an end contact and is taken as
-    covering the whole end. The current path is the shortest chain of inside
-    cells, by centre distance, from the cells that contact A touches to those
-    that contact B touches. Cells off the path are dead ends, carry no current
-    and count nothing.
+    covering the whole end. The path is the shortest chain of inside cells, by
+    centre distance, from the cells that contact A touches to those that
+    contact B touches.
 
     On the path, each cell is entered from the previous cell (or contact A) and
     left to the next cell (or contact B). A cell entered and left on opposite
-    sides is a straight piece of length along the current over width across it,
-    and straight pieces in series add. A cell entered and left on adjacent sides
-    is a corner and counts 0.5 square whatever its aspect ratio, so a corner
+    sides is a straight piece, and a cell entered and left on adjacent sides is
+    a corner, which counts 0.5 square whatever its aspect ratio, so a corner
     joining legs of unequal width is only an estimate.
 
-    A body whose cells off the path touch a contact or join the path in more
-    than one cell is not a single-width path (for example a leg split
-    lengthwise, a notch or a width step). It raises SquaresError rather than
-    being guessed at, as do a contact that wraps round a corner cell, a body
-    that is not orthogonal or has no area, contacts that miss the body boundary
-    or overlap, contacts not connected through the body, and input that is not
-    numbers.
+    Cells off the path fall into connected groups. A group that touches a
+    contact where it is drawn, or that joins the path in more than one straight run or corner,
+    carries current: each of its cells must lie beside a straight piece over
+    that piece's whole length, and widens it. A straight piece counts its
+    length along the current over its total width across, and pieces in series
+    add, so a width step is two rectangles in series, each its own length over
+    its own width. The spreading of the current at the step is left out, so
+    the count reads low behind a step from a wide piece into a narrow one and
+    is only exact where both widths run far from the step.
+
+    A group that touches no contact and hangs off a single straight run or
+    corner is a dead end (a stub off a side, a band run on past its contact),
+    carries no current and counts nothing. A wider section in the middle of a
+    bar that reaches no contact looks the same to the count, so it is counted
+    at the bar's width and reads high.
+
+    It raises SquaresError rather than guessing where a live cell lies beside a
+    corner or beside only part of a straight piece (for example a band wider
+    than the leg it turns from), where a contact feeds a cell further along the
+    path or wraps round a corner cell, where the current would enter and leave
+    a cell on one side, for a body that is not orthogonal or has no area, for
+    contacts that miss the body boundary or overlap, contacts not connected
+    through the body, and input that is not numbers. A body with a hole must
+    not be passed in, because only its outline is read.
 
     Coordinates are in um and are snapped to a 1 nm grid.
     """
@@ -462,22 +529,31 @@ def count(body_points, contact_a_edges, contact_b_edges):
     if found is None:
         raise SquaresError("contacts A and B are not connected through the body")
     path, entry_side, exit_side = found
-    dead = _check_single_width(cells, links, path, from_a, to_b)
+    _check_contacts(cells, path, from_a, to_b)
+    sides = _directions(cells, links, path, entry_side, exit_side)
+    runs = _runs(cells, path, sides)
+    # judge side groups by the contacts as drawn, not widened to a whole end
+    drawn = set(_touching(body, cells, raw_a)) | set(_touching(body, cells, raw_b))
+    live, dead = _side_groups(cells, links, path, runs, drawn)
 
-    # add up the pieces along the path
+    # add up the pieces along the path, each straight one with the cells beside it
     pieces = []
-    for place, number in enumerate(path):
-        enter = entry_side if place == 0 else links[number][path[place - 1]]
-        leave = exit_side if place == len(path) - 1 else links[number][path[place + 1]]
+    claimed = set()
+    for number, (enter, leave) in zip(path, sides):
         x1, y1, x2, y2 = cells[number]
-        if enter == leave:
-            raise SquaresError(f"current enters and leaves {_box_um(cells[number])} on the same side; "
-                               "this shape is outside what the count handles")
         if OPPOSITE[enter] == leave:
-            along, across = (x2 - x1, y2 - y1) if enter in ("left", "right") else (y2 - y1, x2 - x1)
+            flow = "x" if enter in ("left", "right") else "y"
+            along = (x2 - x1) if flow == "x" else (y2 - y1)
+            across = _widen(cells, links, number, flow, live, claimed)
             pieces.append(Piece("straight", _box_um(cells[number]), along / across))
         else:
             pieces.append(Piece("corner", _box_um(cells[number]), CORNER_SQUARES))
+
+    # every live cell must widen one straight piece
+    for number in sorted(live - claimed):
+        raise SquaresError(f"current also flows through {_box_um(cells[number])}, which lies beside no "
+                           "straight piece of the path over its whole length; "
+                           "this shape is outside what the count handles")
 
     straight = sum(piece.squares for piece in pieces if piece.kind == "straight")
     corners = sum(1 for piece in pieces if piece.kind == "corner")

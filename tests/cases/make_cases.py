@@ -113,6 +113,86 @@ def off_axis(kind):
                 note="contacts A and B both on the top side, each over an end square")
 
 
+def width_steps(kind):
+    """Bodies whose width halves partway along, contacts across the two far ends."""
+    wide, narrow, length = 2.0, 1.0, 4.0
+    top = 2 * length
+
+    # narrow piece centred on the wide one
+    left, right = (wide - narrow) / 2, (wide + narrow) / 2
+    body = [(0, 0), (wide, 0), (wide, length), (right, length), (right, top), (left, top), (left, length), (0, length)]
+    yield Shape(f"step_centred_{kind}", kind, body,
+                {"A": head_below(kind, 0, wide, 0), "B": head_above(kind, left, right, top)},
+                note=f"{wide:g} um wide for {length:g} um, then {narrow:g} um wide for {length:g} um, centred")
+
+    # narrow piece along the left edge
+    body = [(0, 0), (wide, 0), (wide, length), (narrow, length), (narrow, top), (0, top)]
+    yield Shape(f"step_edge_{kind}", kind, body,
+                {"A": head_below(kind, 0, wide, 0), "B": head_above(kind, 0, narrow, top)},
+                note=f"{wide:g} um wide for {length:g} um, then {narrow:g} um wide for {length:g} um, "
+                     "along the left edge")
+
+
+def dead_branches(kind):
+    """Bodies with a branch that reaches no contact."""
+    width, length = 1.0, 10.0
+
+    # stub off the right side, halfway up
+    stub_low, stub_high, stub_out = 4.75, 5.25, 1.0
+    body = [(0, 0), (width, 0), (width, stub_low), (width + stub_out, stub_low), (width + stub_out, stub_high),
+            (width, stub_high), (width, length), (0, length)]
+    yield Shape(f"stub_{kind}", kind, body,
+                {"A": head_below(kind, 0, width, 0), "B": head_above(kind, 0, width, length)},
+                note=f"bar {width:g} by {length:g} um with a {stub_high - stub_low:g} by {stub_out:g} um stub "
+                     "off the right side")
+
+    # meander whose last leg runs on past a contact on its side
+    shape = meander(kind, f"meander_runon_{kind}", width, 3.0, 2, PS)
+    run_on = 1.0
+    last = 2 * (width + PS)
+    region = shapes_region(shape.body) + shapes_region(rect(last, 3.0, last + width, 3.0 + run_on))
+    merged = list(region.merged().each())
+    assert len(merged) == 1
+    shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+    shape.contacts["B"] = head_right(kind, 3.0 - width, 3.0, last + width)
+    shape.note = (f"2 bends, last leg runs on {run_on:g} um past contact B, which sits on its right side; "
+                  + shape.note.split(", ", 1)[1])
+    yield shape
+
+    # meander whose last leg ends in a foot that runs on sideways past contact B
+    shape = meander(kind, f"meander_foot_{kind}", width, 3.0, 2, PS)
+    foot = 1.0
+    region = shapes_region(shape.body) + shapes_region(rect(last + width, 3.0 - width, last + width + foot, 3.0))
+    merged = list(region.merged().each())
+    assert len(merged) == 1
+    shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+    shape.note = (f"2 bends, the end of the last leg runs on {foot:g} um sideways past contact B; "
+                  + shape.note.split(", ", 1)[1])
+    yield shape
+
+    # wider middle section that reaches no contact
+    bulge_low, bulge_high = 3.0, 7.0
+    body = [(0, 0), (width, 0), (width, bulge_low), (2 * width, bulge_low), (2 * width, bulge_high),
+            (width, bulge_high), (width, length), (0, length)]
+    yield Shape(f"bulge_{kind}", kind, body,
+                {"A": head_below(kind, 0, width, 0), "B": head_above(kind, 0, width, length)},
+                note=f"bar {width:g} by {length:g} um, {2 * width:g} um wide from y = {bulge_low:g} to "
+                     f"{bulge_high:g} um")
+
+
+def l_unequal(kind):
+    """L whose vertical leg is twice as wide as its horizontal one."""
+    thin, thick, span = 1.0, 2.0, 10.0
+    body = [(0, 0), (span, 0), (span, thin), (thick, thin), (thick, span), (0, span)]
+    return Shape(f"l_unequal_width_{kind}", kind, body,
+                 {"A": head_right(kind, 0, thin, span), "B": head_above(kind, 0, thick, span)},
+                 note=f"L, horizontal leg {thin:g} um wide, vertical leg {thick:g} um wide, both {span:g} um outer")
+
+
+def shapes_region(points):
+    return db.Region(db.DPolygon([db.DPoint(x, y) for x, y in points]).to_itype(DBU))
+
+
 def rterm_halves():
     """Both halves of eb_rterm_s where its generator draws them."""
     spec = importlib.util.spec_from_file_location(
@@ -147,6 +227,9 @@ def all_cases():
         for bends in (2, 4, 10):
             cases.append(meander(kind, f"meander{bends}_{kind}", 1.0, 3.0, bends, PS))
         cases += list(off_axis(kind))
+        cases += list(width_steps(kind))
+        cases += list(dead_branches(kind))
+        cases.append(l_unequal(kind))
     cases += list(rterm_halves())
     cases.append(rterm_b_half())
     return cases
