@@ -12,6 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/cells/%.lef) build/lef/site/ebterm_site.lef
 
 CASES := $(sort $(wildcard tests/cases/*.shape))
+PCELLS := tests/cases/pcells.txt
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup gds lef views res res-proof cases test pytest signoff clean
@@ -36,9 +37,11 @@ $(SETUP): pyproject.toml
 gds: $(GDS)
 
 .SECONDEXPANSION:
+# each run gets its own TMPDIR, because the kit's PCell loader writes fixed
+# file names there and parallel runs would race
 build/gds/%.gds: cells/$$*/$$*.py ebterm/layout/template.py | $(SETUP)
-	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r $< -rd out=$@
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r $< -rd out=$@
 
 lef: $(LEF)
 
@@ -55,11 +58,18 @@ views: gds lef
 # the solver's timing is by CPU time on one core
 res: build/res/report.csv
 
-build/res/report.csv: $(CASES) $(wildcard ebterm/res/*.py) decks/res_extract.lylvs | $(SETUP)
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m ebterm.res.report $(CASES) -o $@ -j $(JOBS)
+# the kit's own LVS reading of every case, kept apart so that a change to the
+# count or the solver does not run the kit's deck again
+build/res/kitlvs.json: $(CASES) $(PCELLS) ebterm/res/kitlvs.py ebterm/res/pcells.py ebterm/res/shapes.py | $(SETUP)
+	$(PYTHON) -m ebterm.res.report $(CASES) --pcells $(PCELLS) --kit-only -o $@ --build build/res/kit -j $(JOBS)
+
+build/res/report.csv: $(CASES) $(PCELLS) $(wildcard ebterm/res/*.py) decks/res_extract.lylvs build/res/kitlvs.json | $(SETUP)
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m ebterm.res.report $(CASES) --pcells $(PCELLS) \
+		--kit build/res/kitlvs.json -o $@ -j $(JOBS)
 
 res-proof: build/res/report.csv | $(SETUP)
-	$(PYTHON) -m ebterm.res.proof build/res/report.csv --misses tests/cases/misses.txt
+	$(PYTHON) -m ebterm.res.proof build/res/report.csv --misses tests/cases/misses.txt \
+		--kit-notes tests/cases/kitlvs_notes.txt
 
 cases: | $(SETUP)
 	$(PYTHON) tests/cases/make_cases.py

@@ -93,7 +93,7 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - The kit's LVS deck gives w = 0 when the two contact edges differ, and its combiner merges the parallel U bodies of an eb_rterm_b half.
      - medium
      - The kit deck runs without simplification, each device is matched to its body by geometry, and w = 0 or a missing device is a note, never a number.
-     - the kit-extraction columns of the resistor report and their committed notes list (pending: ``plan:res:kit_lvs_reading``).
+     - the kit LVS columns of the resistor report, ``tests/test_res_kitlvs.py`` (two equal parallel bodies each get a device), and ``tests/cases/kitlvs_notes.txt``, which ``make res-proof`` compares with the run.
    * - R17
      - A one-stage eb_cmfb with about 13 degrees of phase margin rings on every edge while the average common mode reads 0.60 V.
      - medium

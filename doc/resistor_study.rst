@@ -37,6 +37,10 @@ For each body the tool prints and writes one row, and the rows are ordered by pl
      - both ends of the kit model, 35 ohm um (rppd) or 4.5 ohm um (rsil) over each contact's width
    * - ``ohm_tt``, ``ohm_ss``, ``total_tt_ohm``, ``total_ss_ohm``
      - the squares count times the sheet resistance of the kit's ``cornerRES.lib`` (rppd 260 and 286, rsil 7 and 7.98 ohm per square at typical and worst case), without and with the ends
+   * - ``kitlvs_w_um``, ``kitlvs_l_um``, ``kitlvs_ps_um``, ``kitlvs_b``, ``kitlvs_squares``
+     - what the kit's own LVS deck extracts for the body (``run_lvs.py --net_only --no_simplify``, with its resistor combiner off), and the squares the kit model gives for it
+   * - ``schematic_squares``
+     - for a kit PCell case, the PCell's own w, l and b through the kit model, which is what a schematic with that PCell simulates
    * - ``straight``
      - 1 for a rectangle whose contacts cover two opposite ends
    * - ``note``
@@ -51,6 +55,7 @@ PolyRes that forms no body, PolyRes without EXTBlock and a body with other than 
 ``ebterm-res`` writes the whole report first and then exits non-zero, naming each such body, so one odd body never hides the numbers of the others.
 ``make res`` prints the notes of the cases and leaves the judging to ``make res-proof``.
 The solver's CPU time is printed, not written into the report, because it differs from run to run.
+A note from the kit's LVS reading (w = 0, or no device of its own) never changes the exit status, because that reading is there for comparison.
 
 How each number is found
 ------------------------
@@ -76,7 +81,7 @@ Near a re-entrant corner the observed order is 1.33, and near the end of a side 
 Results
 -------
 
-All figures in this section are from ``make res-proof`` on the 67 cases of ``tests/cases/`` (``build/res/report.csv``).
+All figures in this section are from ``make res-proof`` on the 67 shape cases of ``tests/cases/`` and the 24 kit PCells (``build/res/report.csv``).
 
 Straight bars
 ~~~~~~~~~~~~~
@@ -242,6 +247,123 @@ That is 43.3 ohm of body and 5.83 ohm of ends at typical, 49.17 ohm in all, and 
 The rterm bench on the schematic gives 49.12 ohm a half at tt (``pytest tests/test_rterm_bench.py -s``), because the kit model also widens W by 12 nm and the bench runs at 25 C.
 The U body planned for eb_rterm_b (2 um legs, 0.62 um straight, 0.18 um apart) is 1.697 +/- 0.005 squares by the solver, 1.71 by the count, 1.79 by the kit model and 2.71 by Magic.
 
+The kit's own LVS reading
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A design signed off with the kit simulates what the kit's LVS deck extracts.
+The tool runs that deck on every body in net-only mode without simplification, so that parallel bodies of equal size stay apart, and places each device on its body by geometry (KLayout puts a device 5 nm below and left of its body's bounding box).
+The squares are ``leff / (w + 6 nm + xw)`` for rppd with ``leff = (b+1) l + (2/kappa weff + ps) b``, and kappa, the 6 nm offset and the model's own xw of 6 nm are read from the kit's ``resistors_mod.lib`` (10 nm and 10 nm for rsil).
+Both width terms count, because an ngspice run of an rppd bar 1 um by 3 um gives 260 x 3 / 1.012 ohm plus the ends.
+So a 1 um bar reads 1.2% low in rppd and 2.0% low in rsil against L/W, and a 4 um bar 0.3% and 0.5% low.
+
+The kit's PCells were drawn at test time from ``tests/cases/pcells.txt`` (the rsil PCell has no bends parameter, so it is drawn straight only).
+The table gives squares, from ``make res`` (``build/res/report.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - PCell w, l, b
+     - schematic value
+     - kit LVS (its l)
+     - solver
+     - count
+     - KLayout
+   * - rppd 0.5, 2, 0
+     - 3.906
+     - 3.906 (2)
+     - 4.000
+     - 4.000
+     - 4.000
+   * - rppd 0.5, 2, 1
+     - 9.232
+     - 11.186 (2.5)
+     - 9.439
+     - 9.360
+     - 10.360
+   * - rppd 0.5, 2, 4
+     - 25.211
+     - 34.147 (2.915)
+     - 25.755
+     - 25.440
+     - 29.440
+   * - rppd 0.5, 10, 4
+     - 103.336
+     - 112.272 (10.915)
+     - 105.755
+     - 105.440
+     - 109.440
+   * - rppd 2, 2, 0
+     - 0.994
+     - 0.994 (2)
+     - 1.000
+     - 1.000
+     - 1.000
+   * - rppd 2, 2, 1
+     - 3.155
+     - 5.143 (4)
+     - 3.100
+     - 3.090
+     - 4.090
+   * - rppd 2, 2, 2
+     - 5.317
+     - 9.387 (4.73)
+     - 5.260
+     - 5.180
+     - 7.180
+   * - rppd 2, 2, 3
+     - 7.478
+     - 13.631 (5.095)
+     - 7.370
+     - 7.270
+     - 10.270
+   * - rppd 2, 2, 4
+     - 9.639
+     - 17.878 (5.315)
+     - 9.476
+     - 9.360
+     - 13.360
+   * - rppd 2, 10, 2
+     - 17.245
+     - 21.316 (12.73)
+     - 17.200
+     - 17.180
+     - 19.180
+   * - rppd 2, 10, 4
+     - 29.520
+     - 37.758 (13.315)
+     - 29.400
+     - 29.360
+     - 33.360
+   * - rsil 0.5, 2, 0
+     - 3.846
+     - 3.846 (2)
+     - 4.000
+     - 4.000
+     - 4.000
+   * - rsil 2, 10, 0
+     - 4.950
+     - 4.950 (10)
+     - 5.000
+     - 5.000
+     - 5.000
+
+The report holds all 24 PCells; the rows left out here follow the same pattern.
+On a straight PCell the kit's extraction equals the schematic value.
+On a bent one it never does: the deck takes l as the shortest side edge next to a contact and adds w to it when b is above 0, so with b = 3 it reads 5.095 um for a 2 um PCell (and 33.095 um for the kit's 30 um example).
+It reads 1.2 to 1.9 times the schematic value on the 2 um long segments and 1.04 to 1.28 times on the 10 um ones, always high.
+The schematic value lies within 2% of the solver on every 2 um wide PCell, and 2.1% to 2.3% low on the 0.5 um ones in rppd and 3.8% low in rsil.
+That difference is the model's width bias of 12 nm (rppd) and 20 nm (rsil), which the solver on the drawn shape does not see, so those twelve PCells are listed misses.
+
+Of the other cases, the kit's reading lies more than 5% from the solver on 28 bodies (``make res``, comparing ``kitlvs_squares`` with ``fd_squares``).
+The three largest differences are the U body planned for eb_rterm_b (3.772 against 1.697 squares, 2.2 times high), ``l_uneven`` (0.988 against 10.559 squares in rppd, 91% low) and ``side_near_end`` (0.988 against 4.470, 78% low).
+An L is read with b = 0 and l equal to one leg's inner length, so it loses the other leg and the corner (52% to 91% low).
+Meanders and U bodies that no PCell drew read 22% to 27% high, because each segment's l again includes w, and a stub or a band run on past a contact adds to l as well (the stub reads 25% high, the run-on and the foot 23% to 26% low).
+Where the two contacts differ in length (the partial end contact, both width steps and the L with unequal legs) the deck gives w = 0, which the model would turn into some 1,700 squares, so the tool gives a note instead of a number.
+These eight notes are listed in ``tests/cases/kitlvs_notes.txt``, and ``make res-proof`` fails on a new, vanished or changed one.
+
+For a designer this means that a bent resistor should be drawn with the kit's PCell and simulated from the schematic, whose value the solver confirms within the width bias.
+An extracted netlist from the kit's deck reads a bent PCell high, by up to 1.9 times for short segments, and a resistor that the kit's PCell did not draw is read by the deck with no useful accuracy at all, so its value must come from the solver or the count.
+
 The proof
 ---------
 
@@ -250,7 +372,8 @@ On every other body the squares count must lie within the solver's own error bar
 The largest mesh error bar of any case is 0.30% (``same_side_rppd``), so the margin dominates the tolerance.
 It is set at 2% because the sheet resistance alone moves 10% between the typical and the worst-case corner, and a shape error of a fifth of that is below what a designer sizing an rppd or rsil resistor can act on.
 
-Ten bodies miss, and they are kept in ``tests/cases/misses.txt`` with their reasons: the partial end contact in rppd and rsil (4.2% low), the L with one-square legs (2.3% low), the centred step (2.0% low), the step along one edge (4.0% low) and the bulge (17.7% high), each in rppd and rsil.
+On a kit PCell the solver must also lie within the same tolerance of the schematic value.
+Twenty-two bodies miss, and they are kept in ``tests/cases/misses.txt`` with their reasons: the partial end contact in rppd and rsil (4.2% low), the L with one-square legs (2.3% low), the centred step (2.0% low), the step along one edge (4.0% low) and the bulge (17.7% high), each in rppd and rsil, and the twelve 0.5 um PCells, whose schematic value carries the kit's width bias.
 An empty number fails the proof on a straight bar, and is a miss on any other body, so it must be listed with its reason like any other.
 ``make res-proof`` fails on a miss that is not listed and on a listed one that no longer misses.
 The fault ``tests/faults/corner_full_square.patch`` counts every corner as a whole square, which moves every bent case by 0.44 square a corner, and the proof then fails with new misses (signoff's faults check runs it).

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from ebterm.res import cli, report, shapes
+from ebterm.res import cli, kitlvs, pcells, report, shapes
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -178,3 +178,94 @@ def test_cli_reports_rhigh_out_of_scope(tmp_path, capsys):
     gds = shapes.to_gds(shapes.read(os.path.join(CASES, "errors", "rhigh_bar.shape")), str(tmp_path / "rhigh.gds"))
     assert cli.main([gds, "--workdir", str(tmp_path / "work")]) == 0
     assert "out of scope" in capsys.readouterr().out
+
+
+# kit LVS reading
+
+def test_kit_reading_beside_the_three_methods(rows):
+    bar = rows["bar_rppd_w1_sq3"]
+    print(f"kit LVS on bar_rppd_w1_sq3: w {bar['kitlvs_w_um']} l {bar['kitlvs_l_um']} "
+          f"squares {bar['kitlvs_squares']}")
+    assert (bar["kitlvs_w_um"], bar["kitlvs_l_um"], bar["kitlvs_b"]) == (pytest.approx(1.0), pytest.approx(3.0), 0)
+    assert bar["kitlvs_squares"] == pytest.approx(3.0 / 1.012, rel=1e-4)
+    corner = rows["l_short_rppd"]
+    assert corner["kitlvs_squares"] < corner["fd_squares"] / 2
+    assert corner["note"] == ""
+
+
+def test_kit_note_keeps_the_exit_status(tmp_path, capsys):
+    gds = shapes.to_gds(shapes.read(case("end_part_rppd")), str(tmp_path / "end.gds"))
+    assert cli.main([gds, "-o", str(tmp_path / "end.csv"), "--workdir", str(tmp_path / "work")]) == 0
+    with open(tmp_path / "end.csv") as handle:
+        row, = csv.DictReader(handle)
+    assert row["note"] == "kit LVS gives w = 0"
+    assert row["kitlvs_squares"] == "" and row["kitlvs_w_um"] == "0"
+    assert float(row["sq_squares"]) == pytest.approx(5.0)
+
+
+def test_failed_kit_run_is_a_note_on_every_body(tmp_path, monkeypatch):
+    def broken(gds, workdir):
+        raise kitlvs.KitLvsError("the kit's LVS deck stopped with exit code 1")
+
+    monkeypatch.setattr(kitlvs, "extract", broken)
+    halves = [shapes.read(case("rterm_s_half_lower")), shapes.read(case("rterm_s_half_upper"))]
+    gds = shapes.to_gds(halves, str(tmp_path / "halves.gds"))
+    found, _, _ = report.gds_rows(gds, str(tmp_path / "work"), report.sheet_resistances())
+    assert [row["note"] for row in found] == ["kit LVS run failed: the kit's LVS deck stopped with exit code 1"] * 2
+    assert report.noted(found) == []
+
+
+def test_kit_results_file_is_used_and_checked(tmp_path):
+    kit = tmp_path / "kit.json"
+    assert report.main([case("bar_rppd_w1_sq1"), "--kit-only", "-o", str(kit), "--build", str(tmp_path / "k"),
+                        "-j", "1"]) == 0
+    assert report.main([case("bar_rppd_w1_sq1"), "--kit", str(kit), "-o", str(tmp_path / "r.csv"),
+                        "--build", str(tmp_path / "r"), "-j", "1"]) == 0
+    with open(tmp_path / "r.csv") as handle:
+        row, = csv.DictReader(handle)
+    assert float(row["kitlvs_squares"]) == pytest.approx(1 / 1.012, rel=1e-4)
+
+    # a case missing from the file, and a garbled file, fail
+    assert report.main([case("bar_rppd_w1_sq3"), "--kit", str(kit), "-o", str(tmp_path / "s.csv"),
+                        "--build", str(tmp_path / "s"), "-j", "1"]) == 1
+    kit.write_text("{not json")
+    assert report.main([case("bar_rppd_w1_sq1"), "--kit", str(kit), "-o", str(tmp_path / "t.csv"),
+                        "--build", str(tmp_path / "t"), "-j", "1"]) == 1
+
+
+# kit PCell cases
+
+def test_pcell_case_carries_its_schematic_value(tmp_path):
+    listed = tmp_path / "pcells.txt"
+    listed.write_text("rppd 2 10 2\n")
+    found = report.run_cases(pcells.read_list(str(listed)), str(tmp_path / "build"), 1)
+    row, = found
+    weff = 2.0 + 0.006
+    hand = (3 * 10.0 + (2 / 1.85 * weff + 0.18) * 2) / (weff + 0.006)
+    print(f"{row['case']}: schematic {row['schematic_squares']:.4f} hand {hand:.4f} fd {row['fd_squares']:.4f} "
+          f"kit LVS {row['kitlvs_squares']:.4f}")
+    assert row["case"] == "pcell_rppd_w2_l10_b2"
+    assert row["schematic_squares"] == pytest.approx(hand, rel=1e-9)
+    assert row["fd_squares"] == pytest.approx(hand, rel=0.02)
+    assert row["kitlvs_b"] == 2
+
+
+@pytest.mark.parametrize("text, words", [
+    ("rppd 2 10\n", "expected"),
+    ("rhigh 2 10 0\n", "expected"),
+    ("rppd two 10 0\n", "not a number"),
+    ("rsil 2 10 1\n", "no bends"),
+    ("rppd 2 10 1\nrppd 2 10 1\n", "listed twice"),
+    ("rppd -2 10 1\n", "positive"),
+    ("# nothing\n", "no PCell cases"),
+])
+def test_garbled_pcell_list_fails(tmp_path, text, words):
+    listed = tmp_path / "pcells.txt"
+    listed.write_text(text)
+    with pytest.raises(pcells.PcellError, match=words):
+        pcells.read_list(str(listed))
+
+
+def test_missing_pcell_list_fails(tmp_path):
+    with pytest.raises(pcells.PcellError, match="no such PCell list"):
+        pcells.read_list(str(tmp_path / "none.txt"))

@@ -13,7 +13,8 @@ STRAIGHT_AGREEMENT = 0.01
 # the solver's own mesh error (the study gives the reason for the value)
 MARGIN = 0.02
 
-NEEDED = ("case", "kl_squares", "sq_squares", "fd_squares", "fd_err_squares", "straight", "note")
+NEEDED = ("case", "kl_squares", "sq_squares", "fd_squares", "fd_err_squares", "schematic_squares", "straight", "note")
+KIT_NOTE = "kit LVS"
 METHODS = {"kl": "kl_squares", "sq": "sq_squares", "fd": "fd_squares", "fd_err": "fd_err_squares"}
 
 
@@ -52,8 +53,13 @@ def read_report(path):
             entry = {"case": row["case"], "straight": flag(row, "straight", line), "note": row["note"]}
             for key, column in METHODS.items():
                 entry[key] = None if row[column] == "" else number(row, column, line)
-            if any(entry[key] is None for key in METHODS) and not row["note"]:
+            own = [part for part in row["note"].split("; ") if part and not part.startswith(KIT_NOTE)]
+            if any(entry[key] is None for key in METHODS) and not own:
                 raise ProofError(f"{path} line {line}: a number is missing and the note gives no reason")
+            kit = [part for part in row["note"].split("; ") if part.startswith(KIT_NOTE)]
+            entry["kit_note"] = "; ".join(kit)
+            entry["schematic"] = (None if row["schematic_squares"] == ""
+                                  else number(row, "schematic_squares", line))
             rows.append(entry)
     if not rows:
         raise ProofError(f"{path}: no bodies")
@@ -63,9 +69,9 @@ def read_report(path):
     return rows
 
 
-def read_misses(path):
+def read_misses(path, what="misses list"):
     if not os.path.isfile(path):
-        raise ProofError(f"{path}: no misses list")
+        raise ProofError(f"{path}: no {what}")
     misses = {}
     with open(path) as handle:
         for line, text in enumerate(handle, 1):
@@ -97,8 +103,18 @@ def judge(row):
     tolerance = row["fd_err"] + MARGIN * fd
     off = row["sq"] - fd
     state = "ok" if abs(off) <= tolerance else "miss"
-    return state, (f"not straight, squares count {100 * off / fd:+.3f}% from the solver "
-                   f"(limit {100 * tolerance / fd:.3f}%)")
+    words = (f"not straight, squares count {100 * off / fd:+.3f}% from the solver "
+             f"(limit {100 * tolerance / fd:.3f}%)")
+    return state, words
+
+
+def judge_schematic(row):
+    """On a kit PCell, the solver against the PCell's own parameters through the kit model."""
+    fd, schematic = row["fd"], row["schematic"]
+    tolerance = row["fd_err"] + MARGIN * fd
+    off = schematic - fd
+    state = "ok" if abs(off) <= tolerance else "miss"
+    return state, (f"schematic value {100 * off / fd:+.3f}% from the solver (limit {100 * tolerance / fd:.3f}%)")
 
 
 def prove(rows, misses):
@@ -107,6 +123,11 @@ def prove(rows, misses):
     cases = {row["case"] for row in rows}
     for row in sorted(rows, key=lambda row: row["case"]):
         state, words = judge(row)
+        if state != "fail" and row["schematic"] is not None and row["fd"] is not None:
+            other, more = judge_schematic(row)
+            words += f"; {more}"
+            if other == "miss":
+                state = "miss"
         listed = row["case"] in misses
         if state == "fail":
             failures.append(f"straight bar without a number: {row['case']}, {words}")
@@ -126,22 +147,47 @@ def prove(rows, misses):
     return lines, failures
 
 
+def compare_kit_notes(rows, expected):
+    """Printed lines and failures for the kit LVS notes against the committed list."""
+    lines, failures = [], []
+    found = {row["case"]: row["kit_note"] for row in rows if row["kit_note"]}
+    for case in sorted(set(found) | set(expected)):
+        if case not in expected:
+            failures.append(f"new kit LVS note: {case}, {found[case]}")
+            lines.append(f"NEW    {case:<24} {found[case]}")
+        elif case not in found:
+            failures.append(f"listed kit LVS note vanished: {case}, {expected[case]}")
+            lines.append(f"GONE   {case:<24} {expected[case]}")
+        elif found[case] != expected[case]:
+            failures.append(f"kit LVS note of {case} changed: {expected[case]!r} became {found[case]!r}")
+            lines.append(f"CHANGED {case:<23} {found[case]}")
+        else:
+            lines.append(f"note   {case:<24} {found[case]}")
+    return lines, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ebterm.res.proof")
     parser.add_argument("report", help="build/res/report.csv")
     parser.add_argument("--misses", required=True, help="tests/cases/misses.txt")
+    parser.add_argument("--kit-notes", required=True, help="tests/cases/kitlvs_notes.txt")
     args = parser.parse_args(argv)
     try:
         rows = read_report(args.report)
         misses = read_misses(args.misses)
+        kit_notes = read_misses(args.kit_notes, "kit LVS notes list")
     except (ProofError, OSError) as error:
         print(f"res-proof: {error}", file=sys.stderr)
         return 1
     lines, failures = prove(rows, misses)
+    kit_lines, kit_failures = compare_kit_notes(rows, kit_notes)
+    lines += kit_lines
+    failures += kit_failures
     for line in lines:
         print(line)
     listed = sum(1 for row in rows if row["case"] in misses)
-    print(f"res-proof: {len(rows)} bodies, {listed} listed misses, {len(failures)} failures")
+    print(f"res-proof: {len(rows)} bodies, {listed} listed misses, {len(kit_notes)} listed kit LVS notes, "
+          f"{len(failures)} failures")
     for failure in failures:
         print(f"res-proof: {failure}", file=sys.stderr)
     return 1 if failures else 0

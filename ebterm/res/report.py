@@ -3,13 +3,14 @@
 import argparse
 import concurrent.futures
 import csv
+import json
 import math
 import os
 import re
 import sys
 
 from ebterm.charz import ngspice
-from ebterm.res import deck, fdm, shapes, squares
+from ebterm.res import deck, fdm, kitlvs, pcells, shapes, squares
 
 # end resistance of the kit model, ohm um over the contact width, each end
 END_OHM_UM = {"rppd": 35.0, "rsil": 4.5}
@@ -20,12 +21,10 @@ CORNERS = {"tt": "res_typ", "ss": "res_wcs"}
 COLUMNS = ["case", "cell", "x_um", "y_um", "kind", "kl_w_um", "kl_l_um", "kl_squares", "sq_squares", "corners",
            "end_ohm", "ohm_tt", "ohm_ss", "total_tt_ohm", "total_ss_ohm",
            "kit_squares", "magic_squares", "kit_leff_um", "magic_l_um",
-           "fd_squares", "fd_err_squares", "straight", "note"]
+           "fd_squares", "fd_err_squares", *kitlvs.COLUMNS, "schematic_squares", "straight", "note"]
 
-# columns that each method fills, left empty when it cannot handle the body
-COUNT_COLUMNS = ("sq_squares", "corners", "ohm_tt", "ohm_ss", "total_tt_ohm", "total_ss_ohm",
-                 "kit_squares", "magic_squares", "kit_leff_um", "magic_l_um")
-SOLVER_COLUMNS = ("fd_squares", "fd_err_squares")
+# the kit's reading is for comparison, so its notes never set the tool's exit status
+KIT_NOTE = "kit LVS"
 
 
 class ReportError(RuntimeError):
@@ -95,14 +94,14 @@ def polygon_box(points):
 def empty_row(case, cell, kind, box):
     x, y = centre(box)
     row = {column: "" for column in COLUMNS}
-    row.update({"case": case, "cell": cell, "x_um": x, "y_um": y, "kind": kind, "straight": 0})
+    row.update({"case": case, "cell": cell, "x_um": x, "y_um": y, "kind": kind, "straight": 0, "own_notes": []})
     return row
 
 
 def body_row(case, cell, body, sheet):
     """One report row for one extracted body; a method that fails leaves its columns empty."""
     row = empty_row(case, cell, body.kind, polygon_box(body.polygon))
-    notes = []
+    notes = row["own_notes"]
     ends = sum(END_OHM_UM[body.kind] / edge_length(edges) for edges in body.contacts)
     row.update({
         "kl_w_um": body.w_um,
@@ -113,7 +112,6 @@ def body_row(case, cell, body, sheet):
     })
     if body.holes:
         notes.append(f"squares count and solver: the body has {body.holes} hole(s), and both read only its outline")
-        row["note"] = "; ".join(notes)
         return row, 0.0
 
     # squares count
@@ -148,15 +146,40 @@ def body_row(case, cell, body, sheet):
     else:
         row.update({"fd_squares": solved.squares, "fd_err_squares": solved.error})
         seconds = solved.seconds
-    row["note"] = "; ".join(notes)
     return row, seconds
+
+
+def add_kit_reading(rows, bodies, devices):
+    """The kit LVS columns of each body's row, matched by geometry; a failed run is a note on every body."""
+    if isinstance(devices, str):
+        for row in rows:
+            row["kit_note"] = f"{KIT_NOTE} run failed: {devices}"
+        return
+    for row, reading in zip(rows, kitlvs.match(bodies, devices)):
+        for column, value in reading.columns().items():
+            row[column] = "" if value is None else value
+        row["kit_note"] = reading.note
+
+
+def finish(row):
+    notes = row["own_notes"] + ([row["kit_note"]] if row.get("kit_note") else [])
+    row["note"] = "; ".join(notes)
+    return row
 
 
 def place_key(row):
     return (row["cell"], row["y_um"], row["x_um"], row["kind"], row["case"])
 
 
-def gds_rows(gds, workdir, sheet, case=None):
+def kit_devices(gds, workdir):
+    """The kit deck's devices of one GDS, or the reason its run failed."""
+    try:
+        return kitlvs.extract(gds, os.path.join(workdir, "kitlvs"))
+    except kitlvs.KitLvsError as error:
+        return str(error)
+
+
+def gds_rows(gds, workdir, sheet, case=None, devices=None):
     """Rows for every rppd and rsil body of one GDS in order of place, the rhigh bodies, and solver time."""
     extraction = deck.extract(gds, workdir)
     if not extraction.bodies and not extraction.rhigh and not extraction.problems:
@@ -167,27 +190,58 @@ def gds_rows(gds, workdir, sheet, case=None):
         row, spent = body_row(name, extraction.top, body, sheet)
         rows.append(row)
         seconds += spent
+    if extraction.bodies:
+        add_kit_reading(rows, extraction.bodies, kit_devices(gds, workdir) if devices is None else devices)
     for problem in extraction.problems:
         row = empty_row(name, extraction.top, problem.kind, problem.box)
-        row["note"] = problem.message
+        row["own_notes"].append(problem.message)
         rows.append(row)
-    return sorted(rows, key=place_key), extraction.rhigh, seconds
+    return sorted((finish(row) for row in rows), key=place_key), extraction.rhigh, seconds
 
 
-def shape_rows(path, build, sheet):
-    """Rows for one shape file, run in its own folder."""
-    shape = shapes.read(path)
+# cases: shape files and kit PCells
+
+def case_gds(case, build):
+    """Name and freshly drawn GDS of one case, in its own folder."""
+    if isinstance(case, pcells.Pcell):
+        folder = os.path.join(build, case.name)
+        return case.name, folder, pcells.draw(case, os.path.join(folder, case.name + ".gds"))
+    shape = shapes.read(case)
     folder = os.path.join(build, shape.name)
     os.makedirs(folder, exist_ok=True)
-    gds = shapes.to_gds(shape, os.path.join(folder, shape.name + ".gds"))
-    rows, rhigh, seconds = gds_rows(gds, folder, sheet, case=shape.name)
+    return shape.name, folder, shapes.to_gds(shape, os.path.join(folder, shape.name + ".gds"))
+
+
+def case_rows(case, build, sheet, kit=None):
+    """The one row of a case, with the kit devices read from an earlier run when kit is given."""
+    name, folder, gds = case_gds(case, build)
+    devices = None
+    if kit is not None:
+        if name not in kit:
+            raise ReportError(f"{name}: not in the kit LVS results; run the kit step again")
+        devices = kit[name]
+        if not isinstance(devices, str):
+            devices = [kitlvs.Device(**device) for device in devices]
+    rows, rhigh, seconds = gds_rows(gds, folder, sheet, case=name, devices=devices)
     if len(rows) != 1:
-        raise ReportError(f"{path}: {len(rows)} bodies, expected one")
+        raise ReportError(f"{name}: {len(rows)} bodies, expected one")
+    if isinstance(case, pcells.Pcell):
+        rows[0]["schematic_squares"] = pcells.schematic_squares(case)
     return rows, seconds
 
 
+def case_kit(case, build):
+    """The kit deck's devices of one case as plain values."""
+    name, folder, gds = case_gds(case, build)
+    devices = kit_devices(gds, folder)
+    if isinstance(devices, str):
+        return name, devices
+    return name, [vars(device) for device in devices]
+
+
 def noted(rows):
-    return [row for row in rows if row["note"]]
+    """Rows that one of the tool's own methods could not fill."""
+    return [row for row in rows if row["own_notes"]]
 
 
 def text_value(value):
@@ -207,6 +261,7 @@ def table_line(row):
     line = (f"{row['case']:<22} {row['kind']:<4} at ({row['x_um']:g}, {row['y_um']:g})  "
             f"kl {figure(row, 'kl_squares', 8, 4)}  sq {figure(row, 'sq_squares', 8, 4)}  "
             f"fd {figure(row, 'fd_squares', 8, 4)} +- {figure(row, 'fd_err_squares', 6, 4)}  "
+            f"kitlvs {figure(row, 'kitlvs_squares', 8, 4)}  "
             f"kit {figure(row, 'kit_squares', 8, 4)}  magic {figure(row, 'magic_squares', 8, 4)}  "
             f"ends {figure(row, 'end_ohm', 7, 3)}  tt {figure(row, 'total_tt_ohm', 9, 3)}  "
             f"ss {figure(row, 'total_ss_ohm', 9, 3)} ohm")
@@ -224,48 +279,117 @@ def write_csv(rows, path, columns=COLUMNS):
             writer.writerow([text_value(row[column]) for column in columns])
 
 
-def run_cases(paths, build, jobs):
-    """Rows of every case in case order; a case that gives no row fails the run."""
-    if not paths:
-        raise ReportError("no shape files given")
-    sheet = sheet_resistances()
-    rows = []
-    failures = []
-    seconds = 0.0
-    total = len(paths)
+def gather(function, cases, jobs):
+    """Run one function over every case in parallel; yields (case, result or exception)."""
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(shape_rows, path, build, sheet): path for path in sorted(paths)}
-        done = 0
+        futures = {pool.submit(function, case): case for case in cases}
         for future in concurrent.futures.as_completed(futures):
-            done += 1
-            path = futures[future]
             try:
-                found, spent = future.result()
+                yield futures[future], future.result()
             except Exception as error:  # every failure is reported, then the run fails
-                failures.append(f"{path}: {error}")
-                print(f"[{done}/{total}] {os.path.basename(path)}: FAILED {error}", flush=True)
-                continue
-            rows += found
-            seconds += spent
-            for row in found:
-                print(f"[{done}/{total}] {table_line(row)}", flush=True)
+                yield futures[future], error
+
+
+def label(case):
+    return case.name if isinstance(case, pcells.Pcell) else os.path.basename(case)
+
+
+def run_cases(cases, build, jobs, kit=None):
+    """Rows of every case in case order; a case that gives no row fails the run."""
+    if not cases:
+        raise ReportError("no cases given")
+    sheet = sheet_resistances()
+    rows, failures, seconds = [], [], 0.0
+    ordered = sorted(cases, key=label)
+    work = _CaseRows(build, sheet, kit)
+    for done, (case, outcome) in enumerate(gather(work, ordered, jobs), 1):
+        if isinstance(outcome, Exception):
+            failures.append(f"{label(case)}: {outcome}")
+            print(f"[{done}/{len(cases)}] {label(case)}: FAILED {outcome}", flush=True)
+            continue
+        found, spent = outcome
+        rows += found
+        seconds += spent
+        for row in found:
+            print(f"[{done}/{len(cases)}] {table_line(row)}", flush=True)
     if failures:
-        raise ReportError(f"{len(failures)} of {total} cases failed:\n  " + "\n  ".join(failures))
-    print(f"res: solver CPU time {seconds:.1f} s over {total} cases")
+        raise ReportError(f"{len(failures)} of {len(cases)} cases failed:\n  " + "\n  ".join(failures))
+    print(f"res: solver CPU time {seconds:.1f} s over {len(cases)} cases")
     return sorted(rows, key=lambda row: (row["case"],) + place_key(row))
+
+
+def run_kit(cases, build, jobs):
+    """The kit deck's devices of every case, each run in its own folder."""
+    if not cases:
+        raise ReportError("no cases given")
+    found, failures = {}, []
+    for done, (case, outcome) in enumerate(gather(_CaseKit(build), sorted(cases, key=label), jobs), 1):
+        if isinstance(outcome, Exception):
+            failures.append(f"{label(case)}: {outcome}")
+            print(f"[{done}/{len(cases)}] {label(case)}: FAILED {outcome}", flush=True)
+            continue
+        name, devices = outcome
+        found[name] = devices
+        words = devices if isinstance(devices, str) else f"{len(devices)} device(s)"
+        print(f"[{done}/{len(cases)}] kit LVS {name}: {words}", flush=True)
+    if failures:
+        raise ReportError(f"{len(failures)} of {len(cases)} cases failed:\n  " + "\n  ".join(failures))
+    return found
+
+
+class _CaseRows:
+    def __init__(self, build, sheet, kit):
+        self.build, self.sheet, self.kit = build, sheet, kit
+
+    def __call__(self, case):
+        return case_rows(case, self.build, self.sheet, self.kit)
+
+
+class _CaseKit:
+    def __init__(self, build):
+        self.build = build
+
+    def __call__(self, case):
+        return case_kit(case, self.build)
+
+
+def read_kit(path):
+    if not os.path.isfile(path):
+        raise ReportError(f"{path}: no kit LVS results")
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not readable JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise ReportError(f"{path}: expected one entry per case")
+    return data
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ebterm.res.report",
                                      description="Report every case's resistor numbers.")
-    parser.add_argument("shapes", nargs="+", help="shape files")
+    parser.add_argument("shapes", nargs="*", help="shape files")
+    parser.add_argument("--pcells", help="list of kit PCell cases (tests/cases/pcells.txt)")
     parser.add_argument("-o", "--output", default=os.path.join("build", "res", "report.csv"))
     parser.add_argument("--build", default=os.path.join("build", "res", "cases"))
+    parser.add_argument("--kit", help="kit LVS results of an earlier --kit-only run, used instead of running it")
+    parser.add_argument("--kit-only", action="store_true", help="run only the kit LVS deck, write JSON to -o")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     try:
-        rows = run_cases(args.shapes, args.build, max(1, args.jobs))
-    except (ReportError, shapes.ShapeError, deck.DeckError, OSError) as error:
+        cases = list(args.shapes) + (pcells.read_list(args.pcells) if args.pcells else [])
+        if args.kit_only:
+            found = run_kit(cases, args.build, max(1, args.jobs))
+            os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+            with open(args.output, "w") as handle:
+                json.dump(found, handle, indent=1, sort_keys=True)
+            print(f"res: kit LVS results of {len(found)} cases in {args.output}")
+            return 0
+        kit = read_kit(args.kit) if args.kit else None
+        rows = run_cases(cases, args.build, max(1, args.jobs), kit)
+    except (ReportError, shapes.ShapeError, pcells.PcellError, deck.DeckError, kitlvs.KitLvsError,
+            OSError) as error:
         print(f"res: {error}", file=sys.stderr)
         return 1
     print()
@@ -274,9 +398,10 @@ def main(argv=None):
     write_csv(rows, args.output)
 
     # the proof judges cases with empty numbers
-    for row in noted(rows):
-        print(f"res: {row['case']} has a note: {row['note']}")
-    print(f"res: {len(rows)} bodies, {len(noted(rows))} with a note, report in {args.output}")
+    for row in rows:
+        if row["note"]:
+            print(f"res: {row['case']} has a note: {row['note']}")
+    print(f"res: {len(rows)} bodies, {len(noted(rows))} with a note of the tool's own methods, report in {args.output}")
     return 0
 
 

@@ -41,9 +41,10 @@ How to draw a new cell on the template is described in `doc/template.rst`.
 ## Resistor tool
 
 The resistor tool reads a GDS, finds every rppd and rsil body with the kit's own LVS derivations, and reports for each body the W and L of KLayout's resistor extractor, a squares count that takes each bend corner as half a square, a finite-difference solution with its mesh error, the kit model's length and Magic's centre-line length for comparison, and the body and end resistance at tt and ss.
+Beside them it gives what the kit's own LVS deck extracts for the body (w, l, ps, b) and the squares the kit model gives for those values, which is what a design signed off with the kit simulates.
 
-    make res                           # every case in tests/cases/ into build/res/report.csv
-    make res-proof                     # the proof: the squares count against the solver, misses in tests/cases/misses.txt
+    make res                           # every case in tests/cases/ and the kit PCells of tests/cases/pcells.txt into build/res/report.csv
+    make res-proof                     # the proof: misses in tests/cases/misses.txt, kit LVS notes in tests/cases/kitlvs_notes.txt
     ebterm-res FILE.gds [-o FILE.csv]  # any layout (python -m ebterm.res FILE.gds does the same)
 
 Every row names the top cell and the centre of the body, and rows are ordered by place.
