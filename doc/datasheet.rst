@@ -87,3 +87,82 @@ The extracted value is about 1.5 ohm higher because it adds the Metal1 and Metal
 
 The bench holds CT at 0.6 V and drives 1 mA from P to N, so the two halves are measured under the link's own current.
 The split is only as large as the asymmetry of the wiring, because both halves are drawn from the same PCell; mismatch between the halves is not simulated yet.
+
+eb_bias_ref
+-----------
+
+eb_bias_ref is the bias current reference of the library.
+It gives four 50 uA outputs, each sourcing current from VDD into the IBIAS input of a block, where a diode-connected NMOS turns it into that block's own gate voltage.
+It runs from VDD alone and needs no external reference.
+
+The core is a beta multiplier whose resistor is rppd in series with rsil, with a Vgs/R branch (rhigh) across its diode-connected NMOS.
+A multiplier on rppd alone goes as one over mobility times R squared, so its current rises by about a fifth from tt to ss.
+The rsil part rises steeply with temperature and takes that rise out, and the Vgs/R branch makes the zero-current state stable, so a start-up device is needed and can be checked.
+The start-up NMOS conducts from VDD into the diode node only while the core is off, and carries 3.5 nA at tt once the core runs, which is included in the supply current below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - use
+   * - IOUT0 to IOUT3
+     - Metal2
+     - 50 uA outputs, each into one block's IBIAS
+   * - VDD
+     - Metal1 rails
+     - supply
+   * - VSS
+     - Metal1 rails
+     - ground and substrate tie
+
+The cell is two template heights tall, 36.00 um by 15.12 um (544.3 um\ :sup:`2` inside its boundary, 561.09 um\ :sup:`2` with the half rails, as signoff measures it).
+The PMOS mirror sits across the lower VDD rail in an ntap1 ring, with a dummy at each end, and every mirror device has the same orientation, so the six devices come out of extraction with identical w, l, as, ad, ps and pd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss
+   * - bias_iref
+     - output current, IOUT0 to IOUT3
+     - 40 to 60 uA
+     - 49.36, 49.36, 49.31, 49.28 uA
+     - 49.89, 49.89, 49.84, 49.82 uA
+   * - (none)
+     - spread between the four outputs
+     - none
+     - 0.08 uA (0.17%)
+     - 0.07 uA (0.14%)
+   * - bias_start
+     - every output inside 40 to 60 uA 10 us after a 1 us and a 1 ms ramp
+     - 1
+     - 1
+     - 1
+   * - (none)
+     - time from the start of the 1 us ramp to the last exit from the window
+     - none
+     - 0.80 us
+     - 0.84 us
+   * - (none)
+     - the same for the 1 ms ramp
+     - none
+     - 802 us
+     - 837 us
+   * - (none)
+     - supply current, four outputs loaded
+     - none
+     - 297.1 uA
+     - 303.4 uA
+
+These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/bias.sp``, read from ``build/signoff/ebterm/spec/bias/``).
+The outputs settle inside the window before each ramp ends, so the time to start is set by the supply and not by the core.
+The schematic reads 52.16 uA at tt and 52.05 uA at ss (``pytest tests/test_bias_bench.py -s``), about 5.5% above the extracted netlist, because contact and wiring resistance add to the multiplier resistor, and the rppd length was chosen to centre the extracted netlist.
+The same test compares the tt value with the multiplier's branch equations solved with each device's current from the kit model and the resistors from ``cornerRES.lib``, and agrees within 0.1%.
+
+Note that both corners are centred by cancellation: temperature alone raises the current and the slow process with worst-case resistors and 1.08 V lowers it.
+On the schematic the output reads 67.7 uA at tt and 125 C, 39.5 uA at ss and 25 C, and the core does not start at ss, 1.08 V and -40 C, so the cell holds its window at the library's two corners only.
+At tt it reads 47.5 uA at 1.08 V and 56.4 uA at 1.32 V.

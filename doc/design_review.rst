@@ -100,6 +100,22 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - The tx and tx2 benches print the highest and lowest common mode at the bit centres of the 32-bit run.
      - rows tx_vcm_bits and tx2_vcm_bits (pending: ``ebterm:spec:tx_vcm_bits``, ``ebterm:spec:tx2_vcm_bits``).
 
+Hazards named in the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - hazard
+     - failing case
+     - fix
+     - covered by
+   * - H1
+     - A plain beta multiplier on rppd, centred at 50 uA, goes as one over mobility times R squared and rises by about a fifth from tt to ss, so its ss output leaves the 40 uA to 60 uA window (58.2 uA on the schematic with a 50.4 uA tt value).
+     - eb_bias_ref's multiplier resistor is rppd in series with rsil, whose steep temperature coefficient takes the rise out, with a Vgs/R branch that makes the zero-current state stable.
+     - rows bias_iref and bias_start at tt and ss in ``signoff run signoff/ebterm.toml``; ``tests/test_bias_bench.py`` (both corners on the schematic, the hand check, and the no-start-up patch that must read start_ok 0).
+
 Second review
 -------------
 

@@ -53,8 +53,9 @@ A cell is a Python script in ``cells/CELL/CELL.py`` that runs in KLayout as ``kl
    Drop the PCell's own pin shapes, because only the cell's ports may carry shapes on a pin layer.
 3. Call ``template.draw_frame(cell, width)``, which draws the boundary (prBoundary), the labelled rails and the ptap strips under the VSS rails.
    Cells with PMOS also call ``template.draw_nwell_bands``.
-4. Draw the guard rings with ``template.draw_ptap_ring``.
+4. Draw the guard rings with ``template.draw_ptap_ring`` around each NMOS group and ``template.draw_ntap_ring`` around each PMOS group.
    Where a rail crosses the ring, give its band in ``gaps`` so that the ring keeps its Activ but leaves out contacts and Metal1 there.
+   The ntap ring is Activ without pSD and must lie at least 0.24 um inside the NWell band.
 5. Draw every port with ``template.add_pin`` on Metal2 or Metal3 and check its place with ``template.check_pin``.
    Leave the Metal3 track at y = 1.68 um free unless the pin is IBIAS.
 6. Write the SPICE schematic yourself in ``cells/CELL/CELL.spice``, and never generate it from the layout.

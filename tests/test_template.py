@@ -365,3 +365,57 @@ def test_ring_closes_on_frame_taps(cell):
     assert activ.count() == 1
     assert next(iter(activ.each())).holes() == 1
     assert (layer_region(cell, "Cont") & band(*gaps[1], outer=ring)).is_empty()
+
+
+# ntap ring
+
+NWELL_RING = tp.box(0.3, 1.99, 4.5, 5.57)
+
+
+def test_ntap_ring_is_one_loop_without_psd(cell):
+    tp.draw_ntap_ring(cell, NWELL_RING, strip=0.3)
+    activ = layer_region(cell, "Activ").merged()
+    assert activ.count() == 1
+    assert next(iter(activ.each())).holes() == 1
+    assert layer_region(cell, "pSD").is_empty()
+
+
+def test_ntap_ring_contacts_enclosed(cell):
+    tp.draw_ntap_ring(cell, NWELL_RING, strip=0.3)
+    cont = layer_region(cell, "Cont")
+    enclosure = round(tp.CONT["below"] / tp.DBU)
+    assert not cont.is_empty()
+    assert (cont.sized(enclosure) - layer_region(cell, "Activ")).is_empty()
+    assert (cont - layer_region(cell, "Metal1")).is_empty()
+
+
+def test_ntap_ring_leaves_gap_band_clear(cell):
+    gap = (3.38, 4.18)
+    tp.draw_ntap_ring(cell, NWELL_RING, strip=0.3, gaps=[gap])
+    assert (layer_region(cell, "Cont") & band(*gap, outer=NWELL_RING)).is_empty()
+    assert (layer_region(cell, "Metal1") & band(*gap, outer=NWELL_RING)).is_empty()
+    assert not (layer_region(cell, "Activ") & band(*gap, outer=NWELL_RING)).is_empty()
+
+
+def test_ntap_and_ptap_rings_differ_only_in_psd(cell):
+    other = cell.layout().create_cell("eb_ptap")
+    tp.draw_ntap_ring(cell, NWELL_RING, strip=0.3)
+    tp.draw_ptap_ring(other, NWELL_RING, strip=0.3)
+    for name in ("Activ", "Cont", "Metal1"):
+        assert (layer_region(cell, name) ^ layer_region(other, name)).is_empty(), name
+    assert not layer_region(other, "pSD").is_empty()
+
+
+# The side contacts of a ring with all four strips must keep their space to the
+# contacts of the bottom and top strips, or the corners merge into contact bars.
+@pytest.mark.parametrize("draw", [tp.draw_ptap_ring, tp.draw_ntap_ring])
+@pytest.mark.parametrize("strip", [0.3, 0.36, 0.5])
+def test_ring_corners_keep_contact_space(cell, draw, strip):
+    draw(cell, NWELL_RING, strip=strip)
+    cont = layer_region(cell, "Cont")
+    size = round(tp.CONT["size"] / tp.DBU)
+    assert cont.merged().count() == cont.count()
+    assert cont.space_check(round(tp.CONT["space"] / tp.DBU)).is_empty()
+    for polygon in cont.each():
+        assert polygon.bbox().width() == size and polygon.bbox().height() == size
+    assert (layer_region(cell, "Activ") ^ layer_region(cell, "Metal1")).is_empty()

@@ -244,6 +244,20 @@ def draw_ptap_ring(cell, outer, strip=0.36, gaps=(), rail_sides=False):
     rail crosses the ring.  With rail_sides the bottom and top of the ring
     are the tap strips that draw_frame puts under the VSS rails.
     """
+    tap_ring(cell, outer, strip, gaps, rail_sides, implant="pSD")
+
+
+def draw_ntap_ring(cell, outer, strip=0.36, gaps=()):
+    """ntap1 guard ring inside outer, tied to VDD on Metal1.
+
+    The ring is Activ without pSD, so it must lie at least 0.24 um inside
+    NWell (NW.e).  It carries no nBuLay, unlike the kit's ntap1 PCell, which
+    must be at least 1 um wide for NBL.a.  gaps works as in draw_ptap_ring.
+    """
+    tap_ring(cell, outer, strip, gaps, rail_sides=False, implant=None)
+
+
+def tap_ring(cell, outer, strip, gaps, rail_sides, implant):
     left = box(outer.left, outer.bottom, outer.left + strip, outer.top)
     right = box(outer.right - strip, outer.bottom, outer.right, outer.top)
     bottom = box(outer.left, outer.bottom, outer.right, outer.bottom + strip)
@@ -251,19 +265,26 @@ def draw_ptap_ring(cell, outer, strip=0.36, gaps=(), rail_sides=False):
     for side in (bottom, top):
         if rail_sides:
             continue
-        ptap_strip(cell, side)
+        add_box(cell, "Activ", side)
+        if implant:
+            add_box(cell, implant, side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV))
+        cut_array(cell, "Cont", side.enlarged(-CONT["below"], -CONT["below"]), CONT)
         add_box(cell, "Metal1", side)
+    # keep side contacts a contact space away from those of the bottom and top strips
+    clear = 0.0 if rail_sides else strip + CONT["space"] - CONT["below"]
     for side in (left, right):
         add_box(cell, "Activ", side)
-        add_box(cell, "pSD", side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV))
+        if implant:
+            add_box(cell, implant, side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV))
         pieces = [(side.bottom, side.top)]
         for low, high in sorted(gaps):
             piece_low, piece_high = pieces.pop()
             pieces.append((piece_low, low))
             pieces.append((high, piece_high))
         for low, high in pieces:
-            if high - low < CONT["size"] + 2 * CONT["below"]:
+            contacts = (max(low, side.bottom + clear), min(high, side.top - clear))
+            if contacts[1] - contacts[0] < CONT["size"] + 2 * CONT["below"]:
                 continue
-            piece = box(side.left, low, side.right, high)
-            cut_array(cell, "Cont", piece.enlarged(-CONT["below"], -CONT["below"]), CONT)
-            add_box(cell, "Metal1", piece)
+            area = box(side.left, contacts[0], side.right, contacts[1])
+            cut_array(cell, "Cont", area.enlarged(-CONT["below"], -CONT["below"]), CONT)
+            add_box(cell, "Metal1", box(side.left, low, side.right, high))
