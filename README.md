@@ -12,6 +12,7 @@ The GDS is built, never committed; LEF, Verilog, SPICE schematics and (once ther
 | cell | class | function | pins | state |
 |---|---|---|---|---|
 | eb_rterm_s | block | 100 ohm differential termination, two straight rppd halves with centre tap | P, N, CT, VDD, VSS | drawn, signed off item by item |
+| eb_bias_ref | block | bias current reference with start-up, four 50 uA outputs | IOUT0 to IOUT3, VDD, VSS | drawn, signed off item by item |
 
 The other cells of the plan are listed, with their reasons, in `signoff/pending`.
 
