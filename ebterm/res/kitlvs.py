@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import lru_cache
 
-KIT = "ihp-sg13g2"
+from ebterm.charz import ngspice
+
 KINDS = ("rppd", "rsil")
 LEFF = "(b+1)*l+(2/kappa*weff+ps)*b"
 
@@ -73,13 +74,10 @@ class Reading:
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitLvsError("PDK_ROOT is not set, so the kit cannot be found")
-    kit = os.path.join(root, KIT)
-    if not os.path.isdir(kit):
-        raise KitLvsError(f"{kit}: no such kit folder (PDK_ROOT={root})")
-    return kit
+    try:
+        return ngspice.kit_root()
+    except ngspice.SpiceError as error:
+        raise KitLvsError(str(error)) from None
 
 
 def model_library():
