@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-CELLS := eb_rterm_s eb_bias_ref
+CELLS := eb_rterm_s eb_bias_ref eb_tx_x1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/cells/%.lef) build/lef/site/ebterm_site.lef
 
@@ -39,13 +39,13 @@ gds: $(GDS)
 .SECONDEXPANSION:
 # each run gets its own TMPDIR, because the kit's PCell loader writes fixed
 # file names there and parallel runs would race
-build/gds/%.gds: cells/$$*/$$*.py ebterm/layout/template.py | $(SETUP)
+build/gds/%.gds: cells/$$*/$$*.py ebterm/layout/template.py ebterm/layout/devices.py | $(SETUP)
 	@mkdir -p $(@D) build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r $< -rd out=$@
 
 lef: $(LEF)
 
-build/lef/cells/%.lef: build/gds/%.gds ebterm/layout/lef.py | $(SETUP)
+build/lef/cells/%.lef: build/gds/%.gds ebterm/layout/lef.py ebterm/layout/devices.py | $(SETUP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m ebterm.layout.lef cell $< -o $@
 

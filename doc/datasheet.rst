@@ -166,3 +166,106 @@ The same test compares the tt value with the multiplier's branch equations solve
 Note that both corners are centred by cancellation: temperature alone raises the current and the slow process with worst-case resistors and 1.08 V lowers it.
 On the schematic the output reads 67.7 uA at tt and 125 C, 39.5 uA at ss and 25 C, and the core does not start at ss, 1.08 V and -40 C, so the cell holds its window at the library's two corners only.
 At tt it reads 47.5 uA at 1.08 V and 56.4 uA at 1.32 V.
+
+eb_tx_x1
+--------
+
+eb_tx_x1 is the 1 mA transmitter of the library.
+A PMOS tail source steers its current through an H-bridge of PMOS and NMOS switches into the link, so the differential output is the tail current times the termination at the receiver.
+The tail is mirrored 20 to 1 from the 50 uA that IBIAS sinks into a local diode-connected NMOS, and an NMOS sink at the bottom of the bridge takes the current back to VSS with its gate on VCMB.
+Two rppd sense resistors of about 9.9 kohm from OUTP and OUTN give the midpoint CMS, which the common-mode loop compares with 0.60 V to drive VCMB.
+Until eb_cmfb is drawn, that loop is a clamped single-pole ideal amplifier written into each bench (a stand-in, listed in ``signoff/pending``), and DP and DN come from kit sg13g2_stdcell inverters in place of eb_predrv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - use
+   * - DP, DN
+     - Metal3
+     - complementary full-swing data inputs; DP high steers the tail into OUTP
+   * - OUTP, OUTN
+     - Metal3
+     - link outputs, into 100 ohm at the receiver
+   * - IBIAS
+     - Metal3, bias track
+     - 50 uA bias current input from eb_bias_ref
+   * - VCMB
+     - Metal2
+     - sink gate, driven by the transmitter's own common-mode loop
+   * - CMS
+     - Metal2
+     - midpoint of the sense resistors
+   * - VDD, VSS
+     - Metal1 stubs and rails, Metal5 straps
+     - supply; a grid must reach the Metal5 straps, because the cell draws more than a Metal1 rail carries
+
+The cell is eight template heights tall, 38.40 um by 60.48 um (2322.4 um\ :sup:`2` inside its boundary, 2343 um\ :sup:`2` as signoff measures it).
+Every finger is 10 um wide and the fingering equals the schematic, with shorted dummies at the row ends.
+The two halves of the bridge are drawn as mirror images about the cell's centre line, so Vod agrees between the two polarities to 30 nV on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss
+   * - tx_vod
+     - \|Vod\| into 100 ohm, each polarity
+     - 80 to 130 mV
+     - 100.49 mV
+     - 107.74 mV
+   * - tx_vcm
+     - Vcm at ground shifts of -10, 0 and +10 mV
+     - 550 to 650 mV
+     - 602.56, 602.57, 602.58 mV
+     - 602.51, 602.52, 602.53 mV
+   * - tx_vcmb
+     - VCMB that the loop settles at
+     - 150 to 1000 mV
+     - 354.5 mV
+     - 355.8 mV
+   * - (none)
+     - VCMB at ground shifts of -10 and +10 mV
+     - none
+     - 344.2, 364.8 mV
+     - 345.6, 365.9 mV
+   * - tx_idd
+     - supply current
+     - at most 1300 uA
+     - 1064.7 uA
+     - 1041.5 uA
+   * - tx_vcm_bits
+     - highest and lowest Vcm at the bit centres, 1 Gb/s
+     - 550 to 650 mV
+     - 597.4 to 609.6 mV
+     - 594.9 to 617.8 mV
+   * - tx_tpd
+     - DP/DN crossing to OUTP/OUTN crossing, worst edge
+     - at most 200 ps
+     - 31.5 ps
+     - 30.3 ps
+   * - tx_rate
+     - highest rate of the list with the eye open by half the swing
+     - at least 1.0 Gb/s
+     - 3 Gb/s
+     - 3 Gb/s
+   * - tx_epb
+     - supply energy per bit at 1 Gb/s
+     - at most 1.6 pJ/b
+     - 1.273 pJ/b
+     - 1.116 pJ/b
+
+These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/tx_dc.sp`` and ``benches/tx.sp``, read from ``build/signoff/ebterm/spec/``), with IBIAS from the extracted eb_bias_ref.
+3 Gb/s is the top of the bench's fixed list, so the real limit lies above it.
+The common mode moves by only 20 uV over the 20 mV of ground shift, because the ideal stand-in has a gain of 1000; eb_cmfb will have to reach that on its own.
+During each edge all four switches are briefly near off and the common mode dips to about 0.47 V on the schematic, but it is back within 597 mV to 618 mV at every bit centre.
+
+``pytest tests/test_tx_bench.py -s`` checks the schematic at tt by hand: the tail current (20/21 of the supply current) times 100 ohm in parallel with both sense resistors gives Vod within 5%, with the sign of each polarity, and the supply current times VDD over 1 ns gives the energy per bit within 5%.
+
+At ss the high output sits 0.43 V below VDD, as the plan's headroom section expects.
+On the extracted netlist at ss the tail runs at 294 mV to 296 mV of \|Vds\| against a Vdsat of 192 mV, and the sink at 392 mV against 191 mV, so the tail keeps 103 mV and the sink 201 mV of margin, while the switches that are on run in triode at 105 mV (PMOS) and 140 mV (NMOS).
+The tail and sink overdrive (Vgs - Vth) is below 0.15 V at both corners, 0.119 V and 0.121 V at ss on the schematic, while the model's own saturation voltage reads 0.19 V.

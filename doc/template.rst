@@ -63,7 +63,8 @@ A cell is a Python script in ``cells/CELL/CELL.py`` that runs in KLayout as ``kl
 7. Add the cell to ``CELLS`` in the Makefile and to ``signoff/ebterm.toml``, run ``make``, and copy ``build/lef/cells/CELL.lef`` to ``cells/CELL/CELL.lef``.
 
 The LEF abstract is written from the GDS by ``python -m ebterm.layout.lef cell``.
-Pins come from the pin-purpose shapes under each label, and all other Metal1 to Metal3 becomes OBS.
+Pins come from the pin-purpose shapes under each label, and all other Metal1 to Metal5 becomes OBS.
+A block's Metal5 supply straps are written as VDD and VSS pins, so that a grid above can land on them.
 A label with no pin shape under it, a pin shape with no label, and a boundary off the site grid are errors.
 
 Blocks without PMOS
@@ -71,3 +72,12 @@ Blocks without PMOS
 
 A block with no PMOS, such as eb_rterm_s, leaves out the NWell band.
 Its VDD rail still runs across the whole width so that the rails of its neighbours meet, and its guard ring keeps Activ under the VDD rail with no contacts there.
+
+Blocks with wide devices
+------------------------
+
+A block whose fingers are longer than a template row is tall, such as eb_tx_x1 with its 10 um fingers, cannot keep a Metal1 rail across its whole width on every rail line.
+It keeps the rails as 1.3 um stubs at its left and right edges on every rail line, where they meet the rails of its neighbours, and full rails on its bottom and top edges.
+Its PMOS rows then share one NWell region instead of a band on each VDD rail.
+Such a block must bring VDD and VSS up to Metal5 straps, one on each rail line, joined on Metal4, because the stubs carry no current across it.
+The helpers for these blocks (MOS rows from the kit PCells, gate bars, tap rings with strips between rows, via stacks to Metal5 and ``block_frame``) are in ``ebterm/layout/devices.py``.
