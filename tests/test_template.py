@@ -1,6 +1,7 @@
 """Cell template tests."""
 
 import math
+import os
 
 import klayout.db as db
 import pytest
@@ -419,3 +420,10 @@ def test_ring_corners_keep_contact_space(cell, draw, strip):
     for polygon in cont.each():
         assert polygon.bbox().width() == size and polygon.bbox().height() == size
     assert (layer_region(cell, "Activ") ^ layer_region(cell, "Metal1")).is_empty()
+
+
+def test_write_gds_makes_the_folder(tmp_path):
+    layout = tp.new_layout()
+    layout.create_cell("probe")
+    path = tp.write_gds(layout, "probe", str(tmp_path / "deep" / "probe.gds"))
+    assert os.path.isfile(path)

@@ -452,10 +452,8 @@ def build():
 
 
 def main():
-    out = globals().get("out") or os.environ.get("EBTERM_GDS") or os.path.join("build", "gds", CELL + ".gds")
     layout, top = build()
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    layout.write(out)
+    out = tp.write_gds(layout, CELL, globals().get("out"))
     print(f"{CELL}: wrote {out}, {WIDTH:g} x {HEIGHT:g} um")
 
 

@@ -6,17 +6,7 @@ import klayout.db as db
 
 from ebterm.layout import template as tp
 
-LAYERS = {
-    **tp.LAYERS,
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Metal4.pin": (50, 2),
-    "Metal4.text": (50, 25),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "Metal5.pin": (67, 2),
-    "Metal5.text": (67, 25),
-}
+LAYERS = tp.LAYERS
 
 # PCell shapes left out when a device is copied in: pin shapes (only the
 # block's ports carry pins), the bulk pin marker and the name text
@@ -61,21 +51,9 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def add(cell, name, shape):
-    cell.shapes(layer(cell.layout(), name)).insert(shape)
-
-
-def add_pin(cell, name, shape, net):
-    """Pin shape, drawing and label on any metal up to Metal5."""
-    add(cell, name, shape)
-    add(cell, name + ".pin", shape)
-    text = db.DText(net, db.DTrans(shape.center().x, shape.center().y))
-    cell.shapes(layer(cell.layout(), name + ".text")).insert(text)
+layer = tp.layer
+add = tp.add_box
+add_pin = tp.add_pin
 
 
 def cuts(cell, name, area):

@@ -1,6 +1,7 @@
 """ebterm cell template: site, rails, wells, guard rings and the bias track."""
 
 import math
+import os
 
 import klayout.db as db
 
@@ -48,6 +49,14 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
     "prBoundary": (189, 4),
@@ -193,7 +202,7 @@ def via_stack(cell, area, top="Metal2"):
 
 
 def add_pin(cell, name, shape, net):
-    """Pin shape, drawing and label for a net on Metal1, Metal2 or Metal3."""
+    """Pin shape, drawing and label for a net on any metal up to Metal5."""
     add_box(cell, name, shape)
     add_box(cell, name + ".pin", shape)
     text = db.DText(net, db.DTrans(shape.center().x, shape.center().y))
@@ -288,3 +297,11 @@ def tap_ring(cell, outer, strip, gaps, rail_sides, implant):
             area = box(side.left, contacts[0], side.right, contacts[1])
             cut_array(cell, "Cont", area.enlarged(-CONT["below"], -CONT["below"]), CONT)
             add_box(cell, "Metal1", box(side.left, low, side.right, high))
+
+
+def write_gds(layout, name, out=None):
+    """Write a cell's GDS where the build asks for it, by default build/gds/NAME.gds."""
+    path = out or os.environ.get("EBTERM_GDS") or os.path.join("build", "gds", name + ".gds")
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path)
+    return path
