@@ -1,0 +1,602 @@
+# eb_rx_cmp layout
+
+import os
+import sys
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(here, "..", ".."))
+
+import klayout.db as db
+
+from ebterm.layout import template as tp
+
+CELL = "eb_rx_cmp"
+HEIGHTS = 2
+WIDTH = 63 * tp.SITE_WIDTH
+HEIGHT = HEIGHTS * tp.SITE_HEIGHT
+MIDDLE = tp.SITE_HEIGHT
+
+# receiver current at its limit plus the top of the bias window, all of it
+# returned to the bottom VSS rail by the mirror row
+RAIL_CURRENT_MA = 0.200 + 0.060
+
+# VDD rail stubs, guard ring strips and VDD spines
+STUB = 0.90
+RING_STRIP = 0.36
+RING_LEFT = 1.20
+SPINE_LEFT = 0.60
+SPINE_RIGHT = WIDTH - 0.60
+
+# PCell shapes left out when a device is copied in
+DROPPED = {(8, 2), (5, 2), (40, 0), (63, 0)}
+
+# kit PCell geometry: strip width, gate offset, finger pitch over l
+STRIP = 0.30
+GATE_OFFSET = 0.34
+PITCH_OVER_L = 0.38
+
+# cut and pad sizes
+CUT = 0.16
+VIA = 0.19
+PAD = 0.29
+WIRE = 0.29
+
+# mirror row in the lower half, one diffusion with the sources on even strips
+MIRROR = {"l": 1.0, "finger": 5.0}
+MIRROR_ORDER = [("XMT1", 6, "TAIL1"), ("XMB", 4, "IBIAS"), ("XMT2", 9, "TAIL2")]
+MIRROR_X = RING_LEFT + RING_STRIP + 0.30
+MIRROR_Y = 0.90
+MIRROR_STRAP_Y = 4.60
+
+# input pair in the upper half, A for XM1 and B for XM2, on one diffusion
+# XM1 and XM2 are drawn as four 2.5 um fingers each, where the schematic has
+# two of 5 um. LVS compares total width, and the short fingers let every
+# drain strip sit between two fingers of its own device.
+PAIR = {"l": 0.5, "finger": 2.5}
+PAIR_GATES = ["dummy", "A", "A", "B", "B", "A", "A", "B", "B", "dummy"]
+PAIR_Y = 8.48
+STRAP_Y = {"DR": 8.80, "DL": 10.60}
+TAIL_VIA = (9.50, 9.90)
+
+# second stage on its side right of the pair, strips and gates from the bottom
+SECOND = {"l": 0.13, "finger": 2.0}
+SECOND_X = 18.30
+SECOND_Y = 9.25
+SECOND_STRIPS = ("O", "TAIL2", "E")
+SECOND_GATES = ("DR", "DL")
+PAIR_X = SECOND_X - 9.90
+GATE_PAD_X = SECOND_X - 0.37
+DRAIN_VIA_X = SECOND_X + 1.70
+
+# output NMOS on its side under the second stage
+# Its VSS strip faces the O strip above, so that Y stays clear of O.
+OUTPUT_N = {"l": 0.13, "finger": 1.0}
+OUTPUT_N_X = SECOND_X + 0.60
+OUTPUT_N_Y = 7.95
+OUTPUT_N_STRIPS = ("Y", "VSS")
+
+# right side of the upper NMOS ring
+RING_RIGHT_UPPER = SECOND_X + 4.25
+
+# PMOS group in its own NWell and ntap ring, sources on the left strips
+NWELL_OVER_TAP = 0.24
+TAP_TO_NWELL = 0.24
+NTAP_RING = (RING_RIGHT_UPPER + RING_STRIP + TAP_TO_NWELL + NWELL_OVER_TAP, 8.19, 14.49)
+PMOS_X = NTAP_RING[0] + RING_STRIP + 0.25
+PMOS_Y = 9.20
+PMOS_GAP = 0.50
+PMOS = {"XM5": 4.0, "XM6": 4.3, "XMP": 2.0}
+PMOS_L = 0.13
+
+# Metal2 tracks across to the PMOS group
+E_Y = 10.42
+O_Y = 9.40
+Y_Y = 8.10
+
+# load resistors above the pair, drain heads over the second stage
+RPPD = {"w": 0.5, "l": 14.0}
+RPPD_HEAD = 0.28
+RESISTOR_Y = {"DR": 11.88, "DL": 13.23}
+HEAD_X = {"DR": GATE_PAD_X, "DL": GATE_PAD_X - 1.00}
+VDD_BUS_Y = 14.31
+
+# Metal3 columns from the mirror row
+TAIL1_COLUMN_X = PAIR_X - 0.20
+TAIL2_COLUMN_X = SECOND_X + 0.75
+
+# pins
+INP_X = 24 * tp.M2_PITCH
+INN_X = 28 * tp.M2_PITCH
+Y_X = 48 * tp.M2_PITCH
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+def box(x1, y1, x2, y2):
+    return tp.box(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+def add(cell, name, shape):
+    tp.add_box(cell, name, shape)
+
+
+def around(x, y, width, height):
+    return box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def copy_pcell(cell, name, params, trans):
+    """Copy a SG13_dev PCell into cell as plain shapes."""
+    layout = cell.layout()
+    text = {key: (f"{value:.4g}u" if key in ("w", "l") else value) for key, value in params.items()}
+    pcell = layout.create_cell(name, "SG13_dev", text)
+    if pcell is None:
+        raise RuntimeError(f"SG13_dev {name} PCell not found: set KLAYOUT_PATH to the kit's klayout folder")
+    transform = db.CplxTrans(layout.dbu).inverted() * db.DCplxTrans(trans) * db.CplxTrans(layout.dbu)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in DROPPED:
+            continue
+        shapes = pcell.shapes(index)
+        if not shapes.is_empty():
+            cell.shapes(index).insert(shapes, transform)
+
+
+def erase(cell, name, areas):
+    index = tp.layer(cell.layout(), name)
+    kept = db.Region(cell.shapes(index)) - db.Region([area.to_itype(tp.DBU) for area in areas])
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+
+
+def via1(cell, x, y, m1=(PAD, PAD), m2=(PAD, PAD)):
+    add(cell, "Via1", around(x, y, VIA, VIA))
+    add(cell, "Metal1", around(x, y, *m1))
+    add(cell, "Metal2", around(x, y, *m2))
+
+
+def via2(cell, x, y, m2=(PAD, PAD), m3=(PAD, PAD)):
+    add(cell, "Via2", around(x, y, VIA, VIA))
+    add(cell, "Metal2", around(x, y, *m2))
+    add(cell, "Metal3", around(x, y, *m3))
+
+
+def contact(cell, x, y):
+    add(cell, "Cont", around(x, y, CUT, CUT))
+
+
+def hwire(cell, name, x1, x2, y, width=WIRE):
+    add(cell, name, box(min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2))
+
+
+def vwire(cell, name, x, y1, y2, width=WIRE):
+    add(cell, name, box(x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2))
+
+
+class Row:
+    """Strip and gate places of one kit MOS PCell with vertical fingers."""
+
+    def __init__(self, x, y, length, finger, fingers):
+        self.x, self.y = x, y
+        self.length, self.finger, self.fingers = length, finger, fingers
+        self.pitch = snap(length + PITCH_OVER_L)
+
+    @property
+    def top(self):
+        return snap(self.y + self.finger)
+
+    @property
+    def right(self):
+        return snap(self.x + self.fingers * self.pitch + STRIP)
+
+    def strip_x(self, k):
+        return snap(self.x + k * self.pitch + STRIP / 2)
+
+    def strip_metal(self, k, y1, y2):
+        return box(self.strip_x(k) - 0.08, y1, self.strip_x(k) + 0.08, y2)
+
+    def gate(self, k):
+        left = snap(self.x + k * self.pitch + GATE_OFFSET)
+        return left, snap(left + self.length)
+
+    def gate_x(self, k):
+        left, right = self.gate(k)
+        return snap((left + right) / 2)
+
+
+def place_row(cell, kind, row):
+    params = {"w": row.finger * row.fingers, "l": row.length, "ng": row.fingers}
+    copy_pcell(cell, kind, params, db.DTrans(row.x, row.y))
+
+
+def place_sideways(cell, kind, x, y, length, finger, fingers):
+    """MOS PCell turned by 90 degrees: fingers along x from x, strips stacked up from y."""
+    params = {"w": finger * fingers, "l": length, "ng": fingers}
+    copy_pcell(cell, kind, params, db.DTrans(1, False, x + finger, y))
+
+
+def sideways_strip_y(y, length, k):
+    return snap(y + k * (length + PITCH_OVER_L) + STRIP / 2)
+
+
+def sideways_gate_y(y, length, k):
+    return snap(y + k * (length + PITCH_OVER_L) + GATE_OFFSET + length / 2)
+
+
+def gate_bar(cell, row, gates, side, bar=(0.175, 0.475)):
+    """Contacted poly bar over the given gates on one side of the row; returns its Metal1 box."""
+    left = row.gate(gates[0])[0]
+    right = row.gate(gates[-1])[1]
+    if side == "top":
+        low, high = row.top + bar[0], row.top + bar[1]
+    else:
+        low, high = row.y - bar[1], row.y - bar[0]
+    add(cell, "GatPoly", box(left, low, right, high))
+    for k in gates:
+        contact(cell, row.gate_x(k), (low + high) / 2)
+    return box(row.gate_x(gates[0]) - 0.13, low + 0.005, row.gate_x(gates[-1]) + 0.13, high - 0.005)
+
+
+def frame(cell):
+    """Boundary, full VSS rails with their tap strips, VDD stubs at both edges."""
+    tp.check_width(WIDTH)
+    tp.check_height(HEIGHT)
+    add(cell, "prBoundary", box(0, 0, WIDTH, HEIGHT))
+    half = tp.RAIL_WIDTH / 2
+    for y in (0.0, MIDDLE, HEIGHT):
+        tp.add_pin(cell, "Metal1", box(0, y - half, WIDTH, y + half), "VSS")
+        tp.ptap_strip(cell, box(0, y - tp.TAP_STRIP_HALF, WIDTH, y + tp.TAP_STRIP_HALF))
+    for y in (tp.VDD_RAIL, MIDDLE + tp.VDD_RAIL):
+        tp.add_pin(cell, "Metal1", box(0, y - half, STUB, y + half), "VDD")
+        tp.add_pin(cell, "Metal1", box(WIDTH - STUB, y - half, WIDTH, y + half), "VDD")
+
+
+def ring_side(cell, x, y1, y2):
+    """Vertical ptap strip between two rail tap strips, contacted clear of theirs."""
+    side = box(x, y1, x + RING_STRIP, y2)
+    tp.ptap_strip(cell, side, contacts=False)
+    clear = tp.TAP_STRIP_HALF + tp.CONT["space"]
+    inner = box(x, y1 + clear, x + RING_STRIP, y2 - clear)
+    tp.cut_array(cell, "Cont", inner.enlarged(-tp.CONT["below"], -tp.CONT["below"]), tp.CONT)
+    add(cell, "Metal1", side)
+
+
+def rings(cell):
+    # close the ptap rings with side strips between the rail tap strips
+    ring_side(cell, RING_LEFT, 0.0, MIDDLE)
+    ring_side(cell, RING_LEFT, MIDDLE, HEIGHT)
+    ring_side(cell, WIDTH - RING_LEFT - RING_STRIP, 0.0, MIDDLE)
+    ring_side(cell, RING_RIGHT_UPPER, MIDDLE, HEIGHT)
+
+    # draw the NWell and ntap ring of the PMOS group
+    ntap = box(NTAP_RING[0], NTAP_RING[1], pmos_right() + 0.25 + RING_STRIP, NTAP_RING[2])
+    add(cell, "NWell", ntap.enlarged(NWELL_OVER_TAP, NWELL_OVER_TAP))
+    tp.draw_ntap_ring(cell, ntap, strip=RING_STRIP)
+    return ntap
+
+
+def pmos_places():
+    places, x = {}, PMOS_X
+    for name, finger in PMOS.items():
+        places[name] = x
+        x = snap(Row(x, PMOS_Y, PMOS_L, finger, 1).right + PMOS_GAP)
+    return places
+
+
+def pmos_right():
+    return Row(pmos_places()["XMP"], PMOS_Y, PMOS_L, PMOS["XMP"], 1).right
+
+
+def mirror(cell):
+    """XMT1, XMB and XMT2 on one diffusion, gates on one bar, sources down to VSS."""
+    fingers = sum(count for _, count, _ in MIRROR_ORDER)
+    row = Row(MIRROR_X, MIRROR_Y, MIRROR["l"], MIRROR["finger"], fingers)
+    place_row(cell, "nmos", row)
+
+    # join all gates on one bar, tied to the XMB drains
+    bar = gate_bar(cell, row, list(range(fingers)), "top")
+    add(cell, "Metal1", bar)
+
+    # sort the drains by net and take the sources down to the rail
+    drains = {}
+    first = 0
+    for name, count, net in MIRROR_ORDER:
+        drains[net] = [strip for strip in range(first, first + count + 1) if strip % 2]
+        first += count
+    for strip in range(0, fingers + 1, 2):
+        add(cell, "Metal1", row.strip_metal(strip, 0.0, row.y))
+    for strip in drains["IBIAS"]:
+        add(cell, "Metal1", row.strip_metal(strip, row.top, bar.top))
+
+    # strap the drains, IBIAS on the bias track
+    for net, y in (("IBIAS", tp.BIAS_TRACK_Y), ("TAIL1", MIRROR_STRAP_Y), ("TAIL2", MIRROR_STRAP_Y)):
+        xs = [row.strip_x(strip) for strip in drains[net]]
+        for x in xs:
+            via1(cell, x, y)
+        hwire(cell, "Metal2", xs[0], xs[-1], y)
+    return row, drains
+
+
+def trim(cell, row, k, metal, contacts):
+    """Keep a strip's Metal1 over the range metal only, with new contacts over the range contacts."""
+    column = box(row.strip_x(k) - 0.10, row.y - 0.01, row.strip_x(k) + 0.10, row.top + 0.01)
+    erase(cell, "Cont", [column])
+    erase(cell, "Metal1", [column])
+    add(cell, "Metal1", row.strip_metal(k, *metal))
+    area = box(row.strip_x(k) - CUT / 2, contacts[0], row.strip_x(k) + CUT / 2, contacts[1])
+    tp.cut_array(cell, "Cont", area, tp.CONT)
+
+
+def pair(cell):
+    """Input pair with its dummies, A gates (INP) tied below and B gates (INN) above."""
+    row = Row(PAIR_X, PAIR_Y, PAIR["l"], PAIR["finger"], len(PAIR_GATES))
+    place_row(cell, "nmos", row)
+    last = len(PAIR_GATES)
+
+    # sort the strips by net
+    nets = {}
+    for strip in range(last + 1):
+        if strip % 2 or strip in (0, last):
+            net = "TAIL1"
+        else:
+            net = "DL" if PAIR_GATES[strip] == "A" else "DR"
+        nets.setdefault(net, []).append(strip)
+
+    # Trim the strips so that no two neighbours carry Metal1 side by side.
+    # Drains keep the part under their strap and sources the middle, which
+    # takes most of the strip coupling off DL and DR.
+    bottom_tie = (row.y - 0.47, row.y - 0.18)
+    top_tie = (row.top + 0.18, row.top + 0.47)
+    high, low = STRAP_Y["DL"] - 0.35, STRAP_Y["DR"] + 0.35
+    for strip in nets["DL"]:
+        trim(cell, row, strip, (high, row.top), (high + 0.05, row.top - 0.07))
+    for strip in nets["DR"]:
+        trim(cell, row, strip, (row.y, low), (row.y + 0.07, low - 0.05))
+    for strip in nets["TAIL1"]:
+        if strip == 0:
+            continue
+        if strip == 1:
+            trim(cell, row, strip, (bottom_tie[0], TAIL_VIA[1] - 0.10), (row.y + 0.07, TAIL_VIA[1] - 0.15))
+        elif strip == last - 1:
+            trim(cell, row, strip, (TAIL_VIA[0] - 0.30, top_tie[1]), (TAIL_VIA[0] - 0.25, row.top - 0.07))
+        elif strip == last:
+            trim(cell, row, strip, (row.top - 0.33, top_tie[1]), (row.top - 0.28, row.top - 0.07))
+        else:
+            trim(cell, row, strip, (TAIL_VIA[0] - 0.30, TAIL_VIA[0] + 0.30), (TAIL_VIA[0] - 0.25, TAIL_VIA[0] + 0.25))
+
+    # join the A gates below and the B gates above
+    a_gates = [k for k, kind in enumerate(PAIR_GATES) if kind == "A"]
+    b_gates = [k for k, kind in enumerate(PAIR_GATES) if kind == "B"]
+    bars = {}
+    for kind, gates, side in (("A", a_gates, "bottom"), ("B", b_gates, "top")):
+        for first in gates[::2]:
+            gate_bar(cell, row, [first, first + 1], side)
+        metal = gate_bar_metal(row, gates, side)
+        add(cell, "Metal1", metal)
+        bars[kind] = metal
+
+    # Tie each dummy's gate and both strips to TAIL1, so that signoff drops it.
+    # The left one is tied below the row and the right one above.
+    for k, (low_tie, high_tie), side in ((0, bottom_tie, "bottom"), (last - 1, top_tie, "top")):
+        left, right = row.gate(k)
+        if side == "bottom":
+            poly = (row.y - 0.475, row.y - 0.175)
+        else:
+            poly = (row.top + 0.175, row.top + 0.475)
+        add(cell, "GatPoly", box(left, poly[0], right, poly[1]))
+        contact(cell, row.gate_x(k), (poly[0] + poly[1]) / 2)
+        add(cell, "Metal1", box(row.strip_x(k) - 0.08, low_tie, row.strip_x(k + 1) + 0.08, high_tie))
+        if side == "bottom":
+            add(cell, "Metal1", row.strip_metal(k, low_tie, row.y))
+
+    # strap the drains on Metal2 and the sources on Metal3
+    for net in ("DL", "DR"):
+        for strip in nets[net]:
+            via1(cell, row.strip_x(strip), STRAP_Y[net])
+        hwire(cell, "Metal2", row.strip_x(nets[net][0]), GATE_PAD_X, STRAP_Y[net])
+    sources = [strip for strip in nets["TAIL1"] if strip % 2]
+    for strip in sources:
+        x = row.strip_x(strip)
+        via1(cell, x, TAIL_VIA[0])
+        add(cell, "Metal2", box(x - PAD / 2, TAIL_VIA[0] - PAD / 2, x + PAD / 2, TAIL_VIA[1] + PAD / 2))
+        via2(cell, x, TAIL_VIA[1])
+    hwire(cell, "Metal3", TAIL1_COLUMN_X, row.strip_x(sources[-1]), TAIL_VIA[1])
+    return bars
+
+
+def gate_bar_metal(row, gates, side):
+    if side == "top":
+        low, high = row.top + 0.18, row.top + 0.47
+    else:
+        low, high = row.y - 0.47, row.y - 0.18
+    return box(row.gate_x(gates[0]) - 0.13, low, row.gate_x(gates[-1]) + 0.13, high)
+
+
+def gate_pad(cell, x, y):
+    """Contacted poly pad on the left end of a gate that runs along x from x."""
+    add(cell, "GatPoly", box(x - 0.52, y - 0.15, x - 0.07, y + 0.15))
+    contact(cell, x - 0.37, y)
+
+
+def second_stage(cell):
+    """XM3 and XM4 on one diffusion turned on its side."""
+    length, finger = SECOND["l"], SECOND["finger"]
+    place_sideways(cell, "nmos", SECOND_X, SECOND_Y, length, finger, 2)
+    strips = {net: sideways_strip_y(SECOND_Y, length, k) for k, net in enumerate(SECOND_STRIPS)}
+    gates = {net: sideways_gate_y(SECOND_Y, length, k) for k, net in enumerate(SECOND_GATES)}
+
+    # contact the gates on the left
+    for net, y in gates.items():
+        gate_pad(cell, SECOND_X, y)
+        via1(cell, GATE_PAD_X, y, m1=(0.33, PAD))
+        vwire(cell, "Metal2", GATE_PAD_X, STRAP_Y[net], y)
+
+    # drop vias on the drains and take TAIL2 to its column
+    for net in ("E", "O"):
+        via1(cell, DRAIN_VIA_X, strips[net])
+    via1(cell, SECOND_X + 0.30, strips["TAIL2"])
+    hwire(cell, "Metal2", SECOND_X + 0.30, TAIL2_COLUMN_X, strips["TAIL2"])
+    return strips
+
+
+def output_nmos(cell, strips):
+    """XMN turned on its side under the second stage, gated from the O strip above it."""
+    length, finger = OUTPUT_N["l"], OUTPUT_N["finger"]
+    place_sideways(cell, "nmos", OUTPUT_N_X, OUTPUT_N_Y, length, finger, 1)
+    own = {net: sideways_strip_y(OUTPUT_N_Y, length, k) for k, net in enumerate(OUTPUT_N_STRIPS)}
+    gate = sideways_gate_y(OUTPUT_N_Y, length, 0)
+
+    # tie the gate pad up to O
+    gate_pad(cell, OUTPUT_N_X, gate)
+    pad_x = OUTPUT_N_X - 0.37
+    add(cell, "Metal1", box(pad_x - PAD / 2, gate - PAD / 2, pad_x + PAD / 2, strips["O"] + 0.08))
+
+    # take the source to the ring and the drain to the Y track
+    add(cell, "Metal1", box(OUTPUT_N_X + finger, own["VSS"] - 0.08, RING_RIGHT_UPPER + 0.1, own["VSS"] + 0.08))
+    y_x = snap(OUTPUT_N_X + finger - 0.15)
+    via1(cell, y_x, own["Y"], m1=(PAD, 0.21))
+    return y_x
+
+
+def pmos_group(cell, ring):
+    """XM5, XM6 and XMP, each with its source on the left strip."""
+    places = pmos_places()
+    rows = {}
+    for name, finger in PMOS.items():
+        row = Row(places[name], PMOS_Y, PMOS_L, finger, 1)
+        place_row(cell, "pmos", row)
+        rows[name] = row
+    xm5, xm6, xmp = rows["XM5"], rows["XM6"], rows["XMP"]
+
+    # Keep drain and source Metal1 apart along each finger, drains low and
+    # sources high. The uncontacted ends of each strip add a few tens of ohms
+    # of silicided diffusion, which the extraction does not model.
+    split = {"XM5": 10.95, "XM6": 11.95}
+    for name in ("XM5", "XM6"):
+        row = rows[name]
+        trim(cell, row, 0, (split[name], row.top), (split[name] + 0.05, row.top - 0.07))
+    trim(cell, xm5, 1, (xm5.y, split["XM5"] - 0.20), (xm5.y + 0.07, split["XM5"] - 0.25))
+    trim(cell, xm6, 1, (xm6.y, split["XM6"] - 0.20), (xm6.y + 0.07, split["XM6"] - 0.25))
+    for strip in (0, 1):
+        trim(cell, xmp, strip, (xmp.y, xmp.y + 0.60), (xmp.y + 0.07, xmp.y + 0.55))
+
+    # Cover the group with one pSD, because the gaps between islands are
+    # narrower than pSD.b.
+    add(cell, "pSD", box(xm5.x - 0.18, PMOS_Y - 0.30, xmp.right + 0.18, max(row.top for row in rows.values()) + 0.30))
+
+    # gate XM5 and XM6 from one bar, joined to the XM5 drain
+    low, high = PMOS_Y - 0.475, PMOS_Y - 0.175
+    add(cell, "GatPoly", box(xm5.gate_x(0) - 0.15, low, xm6.gate(0)[1], high))
+    contact(cell, xm5.gate_x(0), (low + high) / 2)
+    add(cell, "Metal1", box(xm5.gate_x(0) - 0.13, PMOS_Y - 0.47, xm5.strip_x(1) + 0.08, PMOS_Y - 0.18))
+    add(cell, "Metal1", xm5.strip_metal(1, PMOS_Y - 0.47, PMOS_Y))
+
+    # gate XMP from the XM6 drain
+    low, high = xmp.top + 0.175, xmp.top + 0.475
+    add(cell, "GatPoly", box(xmp.gate_x(0) - 0.15, low, xmp.gate_x(0) + 0.15, high))
+    contact(cell, xmp.gate_x(0), (low + high) / 2)
+    add(cell, "Metal1", box(xm6.strip_x(1) - 0.08, xmp.top + 0.18, xmp.gate_x(0) + 0.13, xmp.top + 0.47))
+
+    # tie the sources to the ntap ring
+    for row in (xm5, xm6):
+        add(cell, "Metal1", row.strip_metal(0, row.top, ring.top - RING_STRIP + 0.01))
+    add(cell, "Metal1", xmp.strip_metal(0, ring.bottom + RING_STRIP - 0.01, xmp.y))
+
+    # drop the E, O and Y vias
+    via1(cell, xm5.strip_x(1), E_Y)
+    via1(cell, xm6.strip_x(1), O_Y)
+    y_pad = ring.bottom + RING_STRIP + 0.18 + PAD / 2
+    add(cell, "Metal1", xmp.strip_metal(1, y_pad, xmp.y))
+    via1(cell, xmp.strip_x(1), y_pad)
+    return rows, y_pad
+
+
+def resistor(cell, y, head_x):
+    """Horizontal rppd body whose right head is centred on head_x; returns both head centres."""
+    right = snap(head_x - RPPD_HEAD)
+    left = snap(right - RPPD["l"])
+    copy_pcell(cell, "rppd", {"w": RPPD["w"], "l": RPPD["l"], "b": 0}, db.DTrans(1, False, right, y))
+    centre = snap(y + RPPD["w"] / 2)
+    return (snap(left - RPPD_HEAD), centre), (head_x, centre)
+
+
+def build():
+    layout = tp.new_layout()
+    top = layout.create_cell(CELL)
+    tp.check_rail_current(RAIL_CURRENT_MA)
+
+    # place the frame, rings and devices
+    frame(top)
+    ntap = rings(top)
+    mirror_row, drains = mirror(top)
+    bars = pair(top)
+    strips = second_stage(top)
+    y_x = output_nmos(top, strips)
+    pmos, y_pad = pmos_group(top, ntap)
+    heads = {net: resistor(top, y, HEAD_X[net]) for net, y in RESISTOR_Y.items()}
+
+    # run the tails up from the mirror on Metal3
+    for x, y in ((TAIL1_COLUMN_X, TAIL_VIA[1]), (TAIL2_COLUMN_X, strips["TAIL2"])):
+        via2(top, x, MIRROR_STRAP_Y)
+        vwire(top, "Metal3", x, MIRROR_STRAP_Y, y)
+    via2(top, TAIL2_COLUMN_X, strips["TAIL2"])
+
+    # run DL and DR up to the resistor heads
+    for net, (_, (x, y)) in heads.items():
+        start = STRAP_Y[net]
+        via2(top, x, start)
+        via1(top, x, y, m1=(0.30, 0.46))
+        add(top, "Metal2", box(x - PAD / 2, y - 0.55, x + PAD / 2, y + PAD / 2))
+        via2(top, x, y - 0.40)
+        vwire(top, "Metal3", x, start, y - 0.40)
+
+    # route E, O and Y across to the PMOS group
+    hwire(top, "Metal2", DRAIN_VIA_X, pmos["XM5"].strip_x(1), E_Y)
+    hwire(top, "Metal2", DRAIN_VIA_X, pmos["XM6"].strip_x(1), O_Y)
+    hwire(top, "Metal2", y_x, pmos["XMP"].strip_x(1), Y_Y)
+    vwire(top, "Metal2", pmos["XMP"].strip_x(1), Y_Y, y_pad)
+
+    # join the VDD stubs, spines, resistor heads and ntap ring
+    for x in (SPINE_LEFT, SPINE_RIGHT):
+        for y in (tp.VDD_RAIL, MIDDLE + tp.VDD_RAIL):
+            via1(top, x, y)
+    vwire(top, "Metal2", SPINE_LEFT, tp.VDD_RAIL, VDD_BUS_Y)
+    vwire(top, "Metal2", SPINE_RIGHT, tp.VDD_RAIL, MIDDLE + tp.VDD_RAIL)
+    for (x, y), _ in heads.values():
+        via1(top, x, y, m1=(0.30, 0.46))
+        hwire(top, "Metal2", SPINE_LEFT, x, y)
+    hwire(top, "Metal2", SPINE_LEFT, ntap.right - RING_STRIP / 2, VDD_BUS_Y)
+    via1(top, ntap.right - RING_STRIP / 2, VDD_BUS_Y)
+    add(top, "Metal1", box(ntap.right - RING_STRIP, MIDDLE + tp.VDD_RAIL - tp.RAIL_WIDTH / 2,
+                           WIDTH, MIDDLE + tp.VDD_RAIL + tp.RAIL_WIDTH / 2))
+
+    # draw the pins
+    inp = box(INP_X - 0.15, 7.83, INP_X + 0.15, 8.42)
+    inn = box(INN_X - 0.15, 11.00, INN_X + 0.15, 11.60)
+    via1(top, INP_X, (bars["A"].bottom + bars["A"].top) / 2)
+    via1(top, INN_X, (bars["B"].bottom + bars["B"].top) / 2)
+    bias = box(mirror_row.strip_x(drains["IBIAS"][0]) - PAD / 2, tp.BIAS_TRACK_Y - PAD / 2,
+               mirror_row.strip_x(drains["IBIAS"][-1]) + PAD / 2, tp.BIAS_TRACK_Y + PAD / 2)
+    middle = (bias.left + bias.right) / 2
+    for x in (middle - 0.50, middle, middle + 0.50):
+        via2(top, x, tp.BIAS_TRACK_Y)
+    out = box(Y_X - 0.30, Y_Y - PAD / 2, Y_X + 0.30, Y_Y + PAD / 2)
+    for name, shape, net in (("Metal2", inp, "INP"), ("Metal2", inn, "INN"), ("Metal3", bias, "IBIAS"),
+                             ("Metal2", out, "Y")):
+        tp.add_pin(top, name, shape, net)
+        tp.check_pin(name, shape)
+    return layout, top
+
+
+def main():
+    layout, top = build()
+
+    # drop the PCell variants whose shapes were copied in
+    layout.cleanup()
+    out = tp.write_gds(layout, CELL, globals().get("out"))
+    print(f"{CELL}: wrote {out}, {WIDTH:g} x {HEIGHT:g} um")
+
+
+if __name__ == "__main__":
+    main()
