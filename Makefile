@@ -7,13 +7,15 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-CELLS := eb_rterm_s eb_bias_ref eb_tx_x1
+CELLS := eb_rterm_s eb_bias_ref eb_tx_x1 eb_rx_cmp
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/cells/%.lef) build/lef/site/ebterm_site.lef
 
 CASES := $(sort $(wildcard tests/cases/*.shape))
 PCELLS := tests/cases/pcells.txt
-JOBS ?= $(shell nproc)
+# nproc reads OMP_NUM_THREADS, which signoff sets to 1 for its own runs, so ask
+# it without that to get the cores this process may use
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 .PHONY: all setup gds lef views res res-proof cases test pytest signoff clean
 

@@ -269,3 +269,146 @@ During each edge all four switches are briefly near off and the common mode dips
 At ss the high output sits 0.43 V below VDD, as the plan's headroom section expects.
 On the extracted netlist at ss the tail runs at 294 mV to 296 mV of \|Vds\| against a Vdsat of 192 mV, and the sink at 392 mV against 191 mV, so the tail keeps 103 mV and the sink 201 mV of margin, while the switches that are on run in triode at 105 mV (PMOS) and 140 mV (NMOS).
 The tail and sink overdrive (Vgs - Vth) is below 0.15 V at both corners, 0.119 V and 0.121 V at ss on the schematic, while the model's own saturation voltage reads 0.19 V.
+
+eb_rx_cmp
+---------
+
+eb_rx_cmp is the receiver of the library, a continuous-time comparator that restores the link's small differential voltage to CMOS levels at Y.
+An NMOS input pair with rppd loads of about 7.3 kohm forms a preamplifier, a second NMOS pair with a PMOS mirror gives a single-ended output, and an inverter drives Y.
+IBIAS sinks 50 uA into a local diode-connected NMOS, which sets the two tails at 1.5 and 2.25 times that current.
+The input pair is NMOS, because a PMOS pair's source would sit above the 1.08 V supply at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - use
+   * - INP, INN
+     - Metal2
+     - link inputs, across eb_rterm_s; Y is high when INP is above INN
+   * - Y
+     - Metal2
+     - CMOS output
+   * - IBIAS
+     - Metal3, bias track
+     - 50 uA bias current input from eb_bias_ref
+   * - VDD, VSS
+     - Metal1 rails and stubs
+     - supply
+
+The cell is two template heights tall, 30.24 um by 15.12 um (457.2 um\ :sup:`2` inside its boundary, 471.47 um\ :sup:`2` as signoff measures it).
+The input pair is interdigitated in two-finger units (dummy, A A B B A A B B, dummy) on one diffusion, with every finger in the same orientation and shorted dummies at both ends.
+The mirror device on the output side is 8% wider than the one on the diode side on purpose, which centres the offset between tt and ss, and the layout keeps that ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss
+   * - rx_sens
+     - smallest \|Vid\| of the list (40, 30, 20, 15, 10, 5 mV) with every bit right at 1 Gb/s, vcm 0.45, 0.60, 0.75 V
+     - at most 20 mV
+     - 10, 10, 10 mV
+     - 15, 15, 10 mV
+   * - rx_offset
+     - offset, mean and sigma of 30 mismatch samples at vcm 0.45 V
+     - mean +/- 3 sigma within +/-20 mV
+     - +0.78, 4.74 mV (-13.45 to +15.01)
+     - -3.50, 5.26 mV (-19.28 to +12.29)
+   * - rx_offset
+     - the same at vcm 0.60 V
+     - mean +/- 3 sigma within +/-20 mV
+     - +0.76, 4.55 mV (-12.90 to +14.42)
+     - -2.26, 4.89 mV (-16.93 to +12.40)
+   * - rx_offset
+     - the same at vcm 0.75 V
+     - mean +/- 3 sigma within +/-20 mV
+     - +0.77, 4.51 mV (-12.74 to +14.29)
+     - -1.92, 4.84 mV (-16.43 to +12.60)
+   * - rx_idd
+     - supply current
+     - at most 200 uA
+     - 180.2 uA
+     - 162.2 uA
+   * - rx_tpd
+     - input crossing to Y at 50% of VDD, \|Vid\| = 100 mV, worst edge, 5 fF on Y
+     - at most 300 ps
+     - 248.0 ps
+     - 292.1 ps
+   * - rx_rate
+     - highest rate of the list with every bit right at \|Vid\| = 100 mV
+     - at least 1.0 Gb/s
+     - 3 Gb/s
+     - 3 Gb/s
+   * - rx_epb
+     - supply energy per bit at 1 Gb/s
+     - at most 0.3 pJ/b
+     - 0.216 pJ/b
+     - 0.175 pJ/b
+
+These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/rx.sp``, ``benches/rx_sens.sp`` and ``benches/rx_dc.sp``, read from ``build/signoff/ebterm/spec/``), with IBIAS from the extracted eb_bias_ref and the inputs driven from a 100 ohm source through eb_rterm_s.
+The offsets are read from each sample's run of the rx_dc bench (seeds 1 to 30), and the sigma is the sample standard deviation.
+The supply current counts the receiver's own supply only, not the 50 uA that it sinks from eb_bias_ref.
+
+Two rows have little margin, and you should not expect them to survive a change of the cell without a new run.
+The delay at ss is 7.9 ps inside its limit, and the offset at ss and 0.45 V lies 0.7 mV inside it.
+The offset's mean at ss comes from the circuit (-2.9 mV with no mismatch), and 200 samples of the extracted cell give a mean of -2.39 mV and a sigma of 5.41 mV there, so the expected mean minus three sigma is about -18.6 mV and thirty samples scatter by about 2 mV around it.
+The second-stage pair contributes most of the sigma (5.6 mV alone), and widening it costs more delay than the ss limit leaves.
+
+``pytest tests/test_rx_bench.py -s`` checks the schematic by hand: a copy whose INP device is 20% wider (the deliberate test bug ``tests/faults/rx_unbalanced.patch``) reads -14.06 mV at tt where the cell reads +1.35 mV, so a swapped sense would be caught, and the energy per bit equals the supply current times VDD over 1 ns.
+
+Link
+----
+
+The link bench joins the central four: kit sg13g2_inv_2 and sg13g2_inv_8 inverters drive DP and DN of eb_tx_x1 in place of eb_predrv, OUTP and OUTN run to eb_rterm_s at the input of eb_rx_cmp, and IOUT0 and IOUT1 of eb_bias_ref feed the two IBIAS inputs.
+The transmitter's common-mode loop is the clamped single-pole ideal amplifier of the tx benches, standing in for eb_cmfb, so no figure here includes the energy of eb_cmfb.
+One transient sends the 32-bit pattern at 1, 1.5, 2, 2.5 and 3 Gb/s in turn with a 10 ps step, and ``ebterm.charz.bits`` samples Y in the middle of every bit after the latency it finds from the first edge.
+An energy is printed only when every bit is right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss
+   * - link_errors
+     - wrong bits at Y at 1 Gb/s
+     - 0
+     - 0
+     - 0
+   * - link_bits
+     - bits compared
+     - at least 32
+     - 32
+     - 32
+   * - (none)
+     - latency from the first data edge to Y
+     - none
+     - 397.5 ps
+     - 487.5 ps
+   * - link_epb
+     - energy per bit at 1 Gb/s
+     - at most 2.0 pJ/b
+     - 1.788 pJ/b
+     - 1.551 pJ/b
+   * - (none)
+     - drivers, transmitter, receiver, bias share (two of four outputs)
+     - none
+     - 0.119, 1.273, 0.216, 0.179 pJ/b
+     - 0.094, 1.116, 0.175, 0.166 pJ/b
+   * - link_epb_max_rate
+     - energy per bit at the highest rate of the list with no wrong bit (3 Gb/s at both corners), stretch goal
+     - at most 0.8 pJ/b
+     - 0.676 pJ/b
+     - 0.579 pJ/b
+
+These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlists of all four cells (``benches/link.sp`` with its post step, read from ``build/signoff/ebterm/spec/link/``).
+The transmitter takes 71% of the energy at 1 Gb/s, as the plan's 1.2 pJ/b floor for a 1 mA tail leads you to expect.
+3 Gb/s is the top of the fixed list, so the link may run faster.
+``pytest tests/test_link_bench.py -s`` runs the link and each cell's own bench on the schematics at tt and checks that the link's energy per bit equals the cells' own supply currents times VDD over the bit time within 5% (1.887 pJ/b against 1.891 pJ/b by hand).

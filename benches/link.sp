@@ -1,0 +1,181 @@
+* link: eb_tx_x1 through eb_rterm_s to eb_rx_cmp, sg13g2_inv_2 and sg13g2_inv_8 kit inverters standing in for eb_predrv, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
+
+* bit times, one 32-bit pattern at each rate in turn
+.param lead = 1n
+.param ui1 = 1n
+.param ui2 = {1n / 1.5}
+.param ui3 = 0.5n
+.param ui4 = 0.4n
+.param ui5 = {1n / 3}
+.param start1 = {lead}
+.param start2 = {start1 + 32 * ui1}
+.param start3 = {start2 + 32 * ui2}
+.param start4 = {start3 + 32 * ui3}
+.param start5 = {start4 + 32 * ui4}
+.param finish = {start5 + 32 * ui5}
+.csparam ui1 = {ui1}
+.csparam ui2 = {ui2}
+.csparam ui3 = {ui3}
+.csparam ui4 = {ui4}
+.csparam ui5 = {ui5}
+.csparam start1 = {start1}
+.csparam start2 = {start2}
+.csparam start3 = {start3}
+.csparam start4 = {start4}
+.csparam start5 = {start5}
+.csparam finish = {finish}
+
+* transmitter into the termination at the receiver input
+Xtx DP DN OUTP OUTN IBTX VCMB CMS VDDTX VSS eb_tx_x1
+Xterm OUTP OUTN CT VDD VSS eb_rterm_s
+Xrx OUTP OUTN Y IBRX VDDRX VSS eb_rx_cmp
+CY Y VSS 5f
+
+* bias reference feeds both blocks, spare outputs into diode loads
+Xbias IBTX IBRX IOUT2 IOUT3 VDDBIAS VSS eb_bias_ref
+XLOAD2 IOUT2 IOUT2 VSS VSS sg13_lv_nmos w=2e-6 l=1e-6 ng=1
+XLOAD3 IOUT3 IOUT3 VSS VSS sg13_lv_nmos w=2e-6 l=1e-6 ng=1
+
+* common-mode stand-in, clamped to the rails
+* The pole at 1.6 kHz keeps the loop stable and holds VCMB at its operating point.
+* The stand-in draws from no supply, so the link energy leaves the common-mode amplifier out.
+BCMFB CMFB VSS V = max(0, min({vdd}, 1000 * (v(CMS) - 0.6)))
+RCMFB CMFB VCMB 100k
+CCMFB VCMB VSS 1n
+
+* supplies, one for each block
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VDDDRV VDDDRV 0 {vdd}
+VDDTX VDDTX 0 {vdd}
+VDDRX VDDRX 0 {vdd}
+VDDBIAS VDDBIAS 0 {vdd}
+
+* pattern position in bits, then the data with ramps of 0.05 bit
+* Runs of one to four equal bits: 1 0 11 00 111 000 1111 0000 1 00 1 000 11 0 1 0
+BPOS POS 0 V = pwl(time, 0,0, {start1},0, {start2},32, {start3},64, {start4},96, {start5},128, {finish},160)
+BDATA DATA 0 V = {vdd} * pwl(v(POS) - 32 * floor(v(POS) / 32),
++ 0,0, 0.05,1, 1,1, 1.05,0, 2,0, 2.05,1, 4,1, 4.05,0, 6,0, 6.05,1, 9,1, 9.05,0,
++ 12,0, 12.05,1, 16,1, 16.05,0, 20,0, 20.05,1, 21,1, 21.05,0, 23,0, 23.05,1,
++ 24,1, 24.05,0, 27,0, 27.05,1, 29,1, 29.05,0, 30,0, 30.05,1, 31,1, 31.05,0, 32,0)
+BDATAB DATAB 0 V = {vdd} - v(DATA)
+
+* kit inverters drive DP and DN
+XDRVP1 DPB DATA VDDDRV VSS sg13g2_inv_2
+XDRVP2 DP DPB VDDDRV VSS sg13g2_inv_8
+XDRVN1 DNB DATAB VDDDRV VSS sg13g2_inv_2
+XDRVN2 DN DNB VDDDRV VSS sg13g2_inv_8
+
+.control
+* run 1 Gb/s to 3 Gb/s after the lead-in
+* Each run goes on for four bits after its last pattern, because the bit checker
+* takes an answer of Y up to four bits after the first edge.
+let stop = finish + 4 * ui5
+tran 10p $&stop 0 10p
+linearize v(VDD) v(Y) VDDDRV#branch VDDTX#branch VDDRX#branch VDDBIAS#branch
+set wr_singlescale
+set wr_vecnames
+wrdata link.data v(Y)
+let step = 10p
+let supply = v(VDD)[0]
+
+* energy of each block over one pattern at each rate
+* Only half of the bias reference is charged to the link, because two of its four outputs feed it.
+echo "rate_gbps start_s period_s drv_pj tx_pj rx_pj bias_pj wave" > link.segments
+let starts = vector(5)
+let uis = vector(5)
+let starts[0] = start1
+let starts[1] = start2
+let starts[2] = start3
+let starts[3] = start4
+let starts[4] = start5
+let uis[0] = ui1
+let uis[1] = ui2
+let uis[2] = ui3
+let uis[3] = ui4
+let uis[4] = ui5
+let segment = 0
+while segment lt 5
+  let first = floor(starts[segment] / step + 0.5)
+  let last = first + floor(32 * uis[segment] / step + 0.5) - 1
+  let scale = 1e12 * supply * uis[segment]
+  let drv = scale * mean(-VDDDRV#branch[first, last])
+  let tx = scale * mean(-VDDTX#branch[first, last])
+  let rx = scale * mean(-VDDRX#branch[first, last])
+  let bias = 0.5 * scale * mean(-VDDBIAS#branch[first, last])
+  let rate = 1e-9 / uis[segment]
+  let start = starts[segment]
+  let ui = uis[segment]
+  echo "$&rate $&start $&ui $&drv $&tx $&rx $&bias link.data" >> link.segments
+  if segment eq 0
+    let epb_drv_pj = drv
+    let epb_tx_pj = tx
+    let epb_rx_pj = rx
+    let epb_bias_pj = bias
+  end
+  let segment = segment + 1
+end
+print epb_drv_pj epb_tx_pj epb_rx_pj epb_bias_pj
+
+* screen 1 Gb/s for the retry at 0.5 Gb/s
+* The latency is taken as the bit checker takes it, but every bit must sit within 10%
+* of its rail instead of past mid-supply, so a clean screen is never a failing link.
+let vy = v(Y) - supply / 2
+let latency = -1
+let i = floor(start1 / step)
+let last = i + floor(4 * ui1 / step)
+while i lt last
+  if vy[i] lt 0
+    if vy[i + 1] ge 0
+      let latency = (i + vy[i] / (vy[i] - vy[i + 1])) * step - start1
+      break
+    end
+  end
+  let i = i + 1
+end
+let clean = latency ge 0
+compose pattern values 1 0 1 1 0 0 1 1 1 0 0 0 1 1 1 1 0 0 0 0 1 0 0 1 0 0 0 1 1 0 1 0
+let k = 0
+while k lt 32
+  if clean lt 1
+    break
+  end
+  let sample = floor((start1 + (k + 0.5) * ui1 + latency) / step + 0.5)
+  if pattern[k] gt 0.5
+    if v(Y)[sample] lt 0.9 * supply
+      let clean = 0
+    end
+  else
+    if v(Y)[sample] gt 0.1 * supply
+      let clean = 0
+    end
+  end
+  let k = k + 1
+end
+echo "1 Gb/s screen: clean $&clean, latency $&latency s"
+
+* retry at 0.5 Gb/s only when 1 Gb/s is not clean
+* Vectors stay with their own plot, so the supply travels as a variable.
+if clean lt 1
+  set supply = "$&supply"
+  alterparam ui1 = 2n
+  reset
+  let slow_stop = start2 + 4 * ui1
+  tran 10p $&slow_stop 0 10p
+  linearize v(Y) VDDDRV#branch VDDTX#branch VDDRX#branch VDDBIAS#branch
+  wrdata link_slow.data v(Y)
+  let first = floor(start1 / 10p + 0.5)
+  let last = first + floor(32 * ui1 / 10p + 0.5) - 1
+  let scale = 1e12 * $supply * ui1
+  let drv = scale * mean(-VDDDRV#branch[first, last])
+  let tx = scale * mean(-VDDTX#branch[first, last])
+  let rx = scale * mean(-VDDRX#branch[first, last])
+  let bias = 0.5 * scale * mean(-VDDBIAS#branch[first, last])
+  let rate = 1e-9 / ui1
+  let start = start1
+  let ui = ui1
+  echo "$&rate $&start $&ui $&drv $&tx $&rx $&bias link_slow.data" >> link.segments
+end
+.endc
+
+.end
