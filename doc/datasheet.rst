@@ -264,7 +264,7 @@ These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netl
 The common mode moves by only 20 uV over the 20 mV of ground shift, because the ideal stand-in has a gain of 1000; eb_cmfb will have to reach that on its own.
 During each edge all four switches are briefly near off and the common mode dips to about 0.47 V on the schematic, but it is back within 597 mV to 618 mV at every bit centre.
 
-``pytest tests/test_tx_bench.py -s`` checks the schematic at tt by hand: the tail current (20/21 of the supply current) times 100 ohm in parallel with both sense resistors gives Vod within 5%, with the sign of each polarity, and the supply current times VDD over 1 ns gives the energy per bit within 5%.
+``pytest tests/test_tx_bench.py -s`` compares the schematic at tt with hand calculations: the tail current (20/21 of the supply current) times 100 ohm in parallel with both sense resistors gives Vod within 5%, with the sign of each polarity, and the supply current times VDD over 1 ns gives the energy per bit within 5%.
 
 At ss the high output sits 0.43 V below VDD, as the plan's headroom section expects.
 On the extracted netlist at ss the tail runs at 294 mV to 296 mV of \|Vds\| against a Vdsat of 192 mV, and the sink at 392 mV against 191 mV, so the tail keeps 103 mV and the sink 201 mV of margin, while the switches that are on run in triode at 105 mV (PMOS) and 140 mV (NMOS).
@@ -359,7 +359,7 @@ The delay at ss is 7.9 ps inside its limit, and the offset at ss and 0.45 V lies
 The offset's mean at ss comes from the circuit (-2.9 mV with no mismatch), and 200 samples of the extracted cell give a mean of -2.39 mV and a sigma of 5.41 mV there, so the expected mean minus three sigma is about -18.6 mV and thirty samples scatter by about 2 mV around it.
 The second-stage pair contributes most of the sigma (5.6 mV alone), and widening it costs more delay than the ss limit leaves.
 
-``pytest tests/test_rx_bench.py -s`` checks the schematic by hand: a copy whose INP device is 20% wider (the deliberate test bug ``tests/faults/rx_unbalanced.patch``) reads -14.06 mV at tt where the cell reads +1.35 mV, so a swapped sense would be caught, and the energy per bit equals the supply current times VDD over 1 ns.
+``pytest tests/test_rx_bench.py -s`` compares the schematic with what the circuit must do: a copy whose INP device is 20% wider (the deliberate test bug ``tests/faults/rx_unbalanced.patch``) reads -14.06 mV at tt where the cell reads +1.35 mV, so a swapped sense would be caught, and the energy per bit equals the supply current times VDD over 1 ns.
 
 Link
 ----

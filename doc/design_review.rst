@@ -18,12 +18,12 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - A VCMB gate voltage shared from a separate eb_cmfb moves Vcm across its whole window for 3 mV of ground difference.
      - high
      - Each transmitter senses its own CMS and has its own abutted eb_cmfb; only bias current crosses cells.
-     - tx_dc bench row tx_vcm at ground shifts of -10, 0 and +10 mV (pending: ``ebterm:spec:tx_vcm``, ``plan:cell:eb_cmfb``).
+     - tx_dc bench row tx_vcm at ground shifts of -10, 0 and +10 mV, met at tt and ss with the clamped stand-in; the same row on eb_cmfb is pending (``plan:cell:eb_cmfb``).
    * - R2
      - An unclamped ideal loop amplifier settles at VCMB = -14 V with Vcm and Vod inside their limits.
      - high
      - The stand-in senses CMS, is clamped between 0 V and VDD, and VCMB is a checked figure.
-     - spec row tx_vcmb at tt and ss (pending: ``ebterm:spec:tx_vcmb``).
+     - spec row tx_vcmb, met at tt and ss (354.5 mV and 355.8 mV).
    * - R3
      - A short, wide termination half is one third contact resistance.
      - medium
@@ -43,7 +43,7 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - A 0.44 um Metal1 rail carries 0.44 mA, less than a transmitter needs.
      - medium
      - The template states the limit and ``template.check_rail_current`` enforces it in every generator that draws supply current.
-     - ``tests/test_template.py`` (0.44 mA passes, 0.441 mA fails); tx_dc row tx_vod with parasitics "rc" (pending: ``ebterm:spec:tx_vod``).
+     - ``tests/test_template.py`` (0.44 mA passes, 0.441 mA fails); eb_tx_x1's Metal5 supply straps; tx_dc row tx_vod with parasitics "rc", met at tt and ss.
    * - R7
      - Liberty's 50% threshold lies below a 0.55 V to 0.65 V swing, so level pins have no crossing.
      - medium
@@ -53,7 +53,7 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - PRBS7 benches on extracted transmitters break the CI budget.
      - high
      - Patterns of at most 32 bits, a 10 ps step, at most three transient runs per corner.
-     - timing of the tx and link benches in the issue that lands eb_tx_x1 (pending: ``plan:cell:eb_tx_x1``).
+     - the bench times in ``doc/budgets.rst``, taken from the signoff run on the extracted netlists.
    * - R9
      - A single 100 um finger simulates with about 3% of its current and still passes LVS.
      - low
@@ -78,17 +78,17 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - A row with samples and no corners runs at tt alone, so an eb_rx_hyst whose rising trip point moves from 19 mV at tt to 22.8 mV at ss passes while a 20 mV input never switches Y.
      - high
      - rx_offset, rx_hyst_rise and rx_hyst_fall name tt and ss, and rx_sens runs at 0.45, 0.60 and 0.75 V through its own bench.
-     - locked rows rx_offset, rx_hyst_rise, rx_hyst_fall and rx_sens (pending: ``ebterm:spec:rx_offset``, ``ebterm:spec:rx_hyst_rise``, ``ebterm:spec:rx_hyst_fall``, ``ebterm:spec:rx_sens``).
+     - locked rows rx_offset and rx_sens, met at tt and ss; rx_hyst_rise and rx_hyst_fall are pending with eb_rx_hyst (``ebterm:spec:rx_hyst_rise``, ``ebterm:spec:rx_hyst_fall``).
    * - R14
      - signoff runs a whole deck for every corner, ``at`` value and sample, so transient decks with conditions need about 70 CPU minutes.
      - high
      - Each row with conditions has its own bench (tx_dc, tx2_dc, rx_dc, hyst_dc, rx_sens), the data-rate benches run once a corner, and a mismatch row takes 30 samples.
-     - the bench table of the locked limits, and the bench times that the issue landing eb_tx_x1 records (pending: ``plan:cell:eb_tx_x1``).
+     - the bench table of the locked limits, and the bench times and CI time in ``doc/budgets.rst``.
    * - R15
      - A reference that stays off reaches its final value of a few nA at once, and an iref held by a nodeset reads 50 uA on a dead core.
      - high
      - start_ok needs every output within 40 uA to 60 uA 10 us after a 1 us and a 1 ms ramp, and iref is read in those ramp runs with no nodeset or initial condition.
-     - rows bias_iref and bias_start at tt and ss (pending: ``ebterm:spec:bias_iref``, ``ebterm:spec:bias_start``).
+     - rows bias_iref and bias_start, met at tt and ss; ``tests/test_bias_bench.py`` reads start_ok 0 on a copy with the start-up removed.
    * - R16
      - The kit's LVS deck gives w = 0 when the two contact edges differ, and its combiner merges the parallel U bodies of an eb_rterm_b half.
      - medium
@@ -98,7 +98,7 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - A one-stage eb_cmfb with about 13 degrees of phase margin rings on every edge while the average common mode reads 0.60 V.
      - medium
      - The tx and tx2 benches print the highest and lowest common mode at the bit centres of the 32-bit run.
-     - rows tx_vcm_bits and tx2_vcm_bits (pending: ``ebterm:spec:tx_vcm_bits``, ``ebterm:spec:tx2_vcm_bits``).
+     - row tx_vcm_bits, met at tt and ss with the stand-in; tx2_vcm_bits and the same rows on eb_cmfb are pending (``ebterm:spec:tx2_vcm_bits``, ``plan:cell:eb_cmfb``).
 
 Hazards named in the plan
 -------------------------
@@ -133,11 +133,11 @@ Each is now held by locked rows, which stay in ``signoff/pending`` until the cel
    * - S1
      - rx_sens is simulated with identical devices, so a small input pair can pass with a real offset above 20 mV (a 2 um by 0.13 um pair has a sigma near 7 mV).
      - The receiver's offset is measured with MOS mismatch and fixed seeds, and its mean plus and minus three sigma must stay within 20 mV at 0.45 V, 0.60 V and 0.75 V common mode.
-     - row rx_offset (30 samples at tt and ss, rx_dc bench), pending as ``ebterm:spec:rx_offset``
+     - row rx_offset (30 samples at tt and ss, rx_dc bench), met; the worst case is -19.28 mV at ss and 0.45 V
    * - S2
      - No row checks the data at 1 Gb/s, so a slow receiver behind a half-open eye loses bits while every row passes, and draws less energy for it.
      - The link bench compares Y with the sent 32-bit pattern at 1 Gb/s at tt and ss on extracted cells, and any wrong bit fails.
-     - rows link_errors and link_bits, pending as ``ebterm:spec:link_errors`` and ``ebterm:spec:link_bits``
+     - rows link_errors and link_bits, met at tt and ss (0 of 32 bits wrong)
    * - S3
      - eb_rx_hyst is only checked at 100 mV, so neither its hysteresis nor its 20 mV sensitivity is measured, and no tx row runs on eb_tx_x2.
      - A bench measures both trip points of eb_rx_hyst at the three common modes, and eb_tx_x2 has rows of its own.

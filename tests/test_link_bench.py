@@ -93,7 +93,7 @@ def test_energy_matches_the_cells_own_benches(tt):
           f"with {link['epb_drv_pj']:.4f} pJ/b of drivers")
     assert link["epb_pj"] == pytest.approx(total, rel=TOLERANCE)
 
-    # keep the printed driver share small, so the total is still judged by hand
+    # keep the printed driver share small, so most of the total is the hand sum
     assert link["epb_drv_pj"] < 0.25 * link["epb_pj"]
 
 

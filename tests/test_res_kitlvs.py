@@ -199,7 +199,7 @@ def test_bent_pcell_counts_every_segment(runs):
     bodies = rppd_bodies(runs["paths"]["pcell"])
     reading, = kitlvs.match(bodies, [device])
 
-    # work the kit model out by hand
+    # work the kit model out in the test
     w, l, ps, b = reading.w_um, reading.l_um, reading.ps_um, reading.b
     weff = w + RPPD_WIDENING
     leff = (b + 1) * l + (2 / KAPPA * weff + ps) * b
