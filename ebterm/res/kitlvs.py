@@ -17,9 +17,11 @@ LEFF = "(b+1)*l+(2/kappa*weff+ps)*b"
 
 COLUMNS = ("kitlvs_w_um", "kitlvs_l_um", "kitlvs_ps_um", "kitlvs_b", "kitlvs_squares")
 
-NO_DEVICE = "kit LVS gives no device of its own"
-ZERO_WIDTH = "kit LVS gives w = 0"
-SHARED_PLACE = "kit LVS device place fits more than one body"
+# every note of this reading starts so, which keeps it apart from the tool's own notes
+NOTE_PREFIX = "kit LVS"
+NO_DEVICE = f"{NOTE_PREFIX} gives no device of its own"
+ZERO_WIDTH = f"{NOTE_PREFIX} gives w = 0"
+SHARED_PLACE = f"{NOTE_PREFIX} device place fits more than one body"
 
 # A hung run is stopped after this many seconds and counts as a failure
 GUARD_SECONDS = 300
@@ -413,7 +415,7 @@ def match(bodies, devices):
         if len(own) != 1:
             note = SHARED_PLACE if index in shared else NO_DEVICE
             if len(own) > 1:
-                note = f"kit LVS gives {len(own)} devices on one body"
+                note = f"{NOTE_PREFIX} gives {len(own)} devices on one body"
             readings.append(Reading(note=note))
             continue
         device, = own

@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+from ebterm.res import kitlvs
+
 # straight bodies: KLayout, squares count and solver agree this closely
 STRAIGHT_AGREEMENT = 0.01
 
@@ -14,7 +16,6 @@ STRAIGHT_AGREEMENT = 0.01
 MARGIN = 0.02
 
 NEEDED = ("case", "kl_squares", "sq_squares", "fd_squares", "fd_err_squares", "schematic_squares", "straight", "note")
-KIT_NOTE = "kit LVS"
 METHODS = {"kl": "kl_squares", "sq": "sq_squares", "fd": "fd_squares", "fd_err": "fd_err_squares"}
 
 
@@ -53,10 +54,10 @@ def read_report(path):
             entry = {"case": row["case"], "straight": flag(row, "straight", line), "note": row["note"]}
             for key, column in METHODS.items():
                 entry[key] = None if row[column] == "" else number(row, column, line)
-            own = [part for part in row["note"].split("; ") if part and not part.startswith(KIT_NOTE)]
+            own = [part for part in row["note"].split("; ") if part and not part.startswith(kitlvs.NOTE_PREFIX)]
             if any(entry[key] is None for key in METHODS) and not own:
                 raise ProofError(f"{path} line {line}: a number is missing and the note gives no reason")
-            kit = [part for part in row["note"].split("; ") if part.startswith(KIT_NOTE)]
+            kit = [part for part in row["note"].split("; ") if part.startswith(kitlvs.NOTE_PREFIX)]
             entry["kit_note"] = "; ".join(kit)
             entry["schematic"] = (None if row["schematic_squares"] == ""
                                   else number(row, "schematic_squares", line))

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import csv
+import functools
 import json
 import math
 import os
@@ -23,8 +24,6 @@ COLUMNS = ["case", "cell", "x_um", "y_um", "kind", "kl_w_um", "kl_l_um", "kl_squ
            "kit_squares", "magic_squares", "kit_leff_um", "magic_l_um",
            "fd_squares", "fd_err_squares", *kitlvs.COLUMNS, "schematic_squares", "straight", "note"]
 
-# the kit's reading is for comparison, so its notes never set the tool's exit status
-KIT_NOTE = "kit LVS"
 
 
 class ReportError(RuntimeError):
@@ -153,7 +152,7 @@ def add_kit_reading(rows, bodies, devices):
     """The kit LVS columns of each body's row, matched by geometry; a failed run is a note on every body."""
     if isinstance(devices, str):
         for row in rows:
-            row["kit_note"] = f"{KIT_NOTE} run failed: {devices}"
+            row["kit_note"] = f"{kitlvs.NOTE_PREFIX} run failed: {devices}"
         return
     for row, reading in zip(rows, kitlvs.match(bodies, devices)):
         for column, value in reading.columns().items():
@@ -240,7 +239,7 @@ def case_kit(case, build):
 
 
 def noted(rows):
-    """Rows that one of the tool's own methods could not fill."""
+    """Rows that one of the tool's own methods could not fill; kit LVS notes never set the exit status."""
     return [row for row in rows if row["own_notes"]]
 
 
@@ -279,15 +278,27 @@ def write_csv(rows, path, columns=COLUMNS):
             writer.writerow([text_value(row[column]) for column in columns])
 
 
-def gather(function, cases, jobs):
-    """Run one function over every case in parallel; yields (case, result or exception)."""
+def gather(function, cases, jobs, show):
+    """Run function over every case in parallel, in case order; any failed case fails the whole run."""
+    if not cases:
+        raise ReportError("no cases given")
+    ordered = sorted(cases, key=label)
+    results, failures = [], []
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(function, case): case for case in cases}
-        for future in concurrent.futures.as_completed(futures):
+        futures = {pool.submit(function, case): case for case in ordered}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            case = futures[future]
             try:
-                yield futures[future], future.result()
+                outcome = future.result()
             except Exception as error:  # every failure is reported, then the run fails
-                yield futures[future], error
+                failures.append(f"{label(case)}: {error}")
+                print(f"[{done}/{len(cases)}] {label(case)}: FAILED {error}", flush=True)
+                continue
+            results.append(outcome)
+            print(f"[{done}/{len(cases)}] {show(outcome)}", flush=True)
+    if failures:
+        raise ReportError(f"{len(failures)} of {len(cases)} cases failed:\n  " + "\n  ".join(failures))
+    return results
 
 
 def label(case):
@@ -296,61 +307,21 @@ def label(case):
 
 def run_cases(cases, build, jobs, kit=None):
     """Rows of every case in case order; a case that gives no row fails the run."""
-    if not cases:
-        raise ReportError("no cases given")
     sheet = sheet_resistances()
-    rows, failures, seconds = [], [], 0.0
-    ordered = sorted(cases, key=label)
-    work = _CaseRows(build, sheet, kit)
-    for done, (case, outcome) in enumerate(gather(work, ordered, jobs), 1):
-        if isinstance(outcome, Exception):
-            failures.append(f"{label(case)}: {outcome}")
-            print(f"[{done}/{len(cases)}] {label(case)}: FAILED {outcome}", flush=True)
-            continue
-        found, spent = outcome
-        rows += found
-        seconds += spent
-        for row in found:
-            print(f"[{done}/{len(cases)}] {table_line(row)}", flush=True)
-    if failures:
-        raise ReportError(f"{len(failures)} of {len(cases)} cases failed:\n  " + "\n  ".join(failures))
-    print(f"res: solver CPU time {seconds:.1f} s over {len(cases)} cases")
+    work = functools.partial(case_rows, build=build, sheet=sheet, kit=kit)
+    results = gather(work, cases, jobs, lambda outcome: "\n".join(table_line(row) for row in outcome[0]))
+    rows = [row for found, _ in results for row in found]
+    print(f"res: solver CPU time {sum(spent for _, spent in results):.1f} s over {len(cases)} cases")
     return sorted(rows, key=lambda row: (row["case"],) + place_key(row))
 
 
 def run_kit(cases, build, jobs):
     """The kit deck's devices of every case, each run in its own folder."""
-    if not cases:
-        raise ReportError("no cases given")
-    found, failures = {}, []
-    for done, (case, outcome) in enumerate(gather(_CaseKit(build), sorted(cases, key=label), jobs), 1):
-        if isinstance(outcome, Exception):
-            failures.append(f"{label(case)}: {outcome}")
-            print(f"[{done}/{len(cases)}] {label(case)}: FAILED {outcome}", flush=True)
-            continue
+    def show(outcome):
         name, devices = outcome
-        found[name] = devices
-        words = devices if isinstance(devices, str) else f"{len(devices)} device(s)"
-        print(f"[{done}/{len(cases)}] kit LVS {name}: {words}", flush=True)
-    if failures:
-        raise ReportError(f"{len(failures)} of {len(cases)} cases failed:\n  " + "\n  ".join(failures))
-    return found
+        return f"kit LVS {name}: " + (devices if isinstance(devices, str) else f"{len(devices)} device(s)")
 
-
-class _CaseRows:
-    def __init__(self, build, sheet, kit):
-        self.build, self.sheet, self.kit = build, sheet, kit
-
-    def __call__(self, case):
-        return case_rows(case, self.build, self.sheet, self.kit)
-
-
-class _CaseKit:
-    def __init__(self, build):
-        self.build = build
-
-    def __call__(self, case):
-        return case_kit(case, self.build)
+    return dict(gather(functools.partial(case_kit, build=build), cases, jobs, show))
 
 
 def read_kit(path):
