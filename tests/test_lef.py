@@ -351,10 +351,10 @@ def test_core_without_site_fails(tmp_path, sample_gds):
 def test_metal5_supply_pins_and_metal4_obstruction(tmp_path):
     layout, cell = sample()
     strap = tp.box(0, 3.38, WIDTH, 4.18)
-    cell.shapes(layout.layer(*lef.LAYERS["Metal5"])).insert(strap)
-    cell.shapes(layout.layer(*lef.LAYERS["Metal5.pin"])).insert(strap)
-    cell.shapes(layout.layer(*lef.LAYERS["Metal5.text"])).insert(db.DText("VDD", db.DTrans(0.96, 3.78)))
-    cell.shapes(layout.layer(*lef.LAYERS["Metal4"])).insert(tp.box(0.6, 0.5, 1.0, 7.0))
+    cell.shapes(layout.layer(*tp.LAYERS["Metal5"])).insert(strap)
+    cell.shapes(layout.layer(*tp.LAYERS["Metal5.pin"])).insert(strap)
+    cell.shapes(layout.layer(*tp.LAYERS["Metal5.text"])).insert(db.DText("VDD", db.DTrans(0.96, 3.78)))
+    cell.shapes(layout.layer(*tp.LAYERS["Metal4"])).insert(tp.box(0.6, 0.5, 1.0, 7.0))
     text = lef.cell_lef(write(layout, tmp_path / "metal5.gds"))
     print("\n".join(pin(text, "VDD")))
     assert pin(text, "VDD") == [
@@ -368,6 +368,6 @@ def test_metal5_supply_pins_and_metal4_obstruction(tmp_path):
 
 def test_metal5_label_without_shape_fails(tmp_path):
     layout, cell = sample()
-    cell.shapes(layout.layer(*lef.LAYERS["Metal5.text"])).insert(db.DText("VDD", db.DTrans(0.96, 3.78)))
+    cell.shapes(layout.layer(*tp.LAYERS["Metal5.text"])).insert(db.DText("VDD", db.DTrans(0.96, 3.78)))
     with pytest.raises(lef.LefError):
         lef.cell_lef(write(layout, tmp_path / "bare_metal5.gds"))

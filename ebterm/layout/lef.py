@@ -7,7 +7,6 @@ import sys
 import klayout.db as db
 
 from ebterm.layout import template as tp
-from ebterm.layout.devices import LAYERS
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -69,14 +68,14 @@ def read_top(path):
 
 
 def shapes_on(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
+    index = layout.find_layer(*tp.LAYERS[name])
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index))
 
 
 def labels_on(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
+    index = layout.find_layer(*tp.LAYERS[name])
     found = []
     if index is None:
         return found
