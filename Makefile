@@ -17,7 +17,7 @@ PCELLS := tests/cases/pcells.txt
 # it without that to get the cores this process may use
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: all setup gds lef views res res-proof cases test pytest signoff clean
+.PHONY: all setup gds lef views pictures res res-proof cases test pytest signoff clean
 
 all: views res
 	@echo "views:"
@@ -44,6 +44,13 @@ gds: $(GDS)
 build/gds/%.gds: cells/$$*/$$*.py ebterm/layout/template.py ebterm/layout/devices.py | $(SETUP)
 	@mkdir -p $(@D) build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r $< -rd out=$@
+
+pictures: $(CELLS:%=build/pictures/%.png)
+
+# cell pictures in the kit's layer colours
+build/pictures/%.png: build/gds/%.gds ebterm/layout/picture.py
+	@mkdir -p $(@D) build/tmp/pictures/$*
+	TMPDIR=$(CURDIR)/build/tmp/pictures/$* $(KLAYOUT) -zz -r ebterm/layout/picture.py -rd gds=$< -rd out=$@
 
 lef: $(LEF)
 
