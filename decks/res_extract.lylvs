@@ -19,7 +19,7 @@
 # Load the layout
 $input or raise "no input GDS given (-rd input=FILE.gds)"
 $report or raise "no report file given (-rd report=FILE.tsv)"
-source($input)
+$top ? source($input, $top) : source($input)
 flat
 
 # Sheet resistance in ohm per square (kit rspec values). Only R depends on it,
@@ -117,6 +117,12 @@ def touch_segments(contact, body_region)
   segments.sort_by { |first, last| [first.y, first.x, last.y, last.x] }
 end
 
+# Count the separate stretches along which one contact touches the body. A
+# piece of GatPoly that touches the body in two places joins its ends.
+def stretches(contact, body_region)
+  RBA::Region.new(contact).edges.and(body_region.edges).merged.extended(1, 1, 1, 1, false).merged.count
+end
+
 # Shapes that give no row numbers are problems with a place; errors stop the report
 errors = []
 problems = []
@@ -126,9 +132,9 @@ all_res = rppd_res.join(rsil_res).join(rhigh_res).data
 polyres_drw.data.each do |shape|
   single = RBA::Region.new(shape)
   if !(single - extblock_drw.data).is_empty?
-    problems.push(["PolyRes", shape.bbox, "PolyRes at #{place(shape.bbox)} is not covered by EXTBlock"])
+    problems.push(["PolyRes", shape.bbox, "not covered by EXTBlock"])
   elsif all_res.interacting(single).is_empty?
-    problems.push(["PolyRes", shape.bbox, "PolyRes at #{place(shape.bbox)} forms no rppd, rsil or rhigh body"])
+    problems.push(["PolyRes", shape.bbox, "forms no rppd, rsil or rhigh body"])
   end
 end
 
@@ -138,11 +144,15 @@ kinds.each do |kind, layers|
   contacts = layers[:contacts].data
   layers[:res].data.each do |body|
     body_region = RBA::Region.new(body)
-    heads = contacts.interacting(body_region).each.collect { |contact| touch_segments(contact, body_region) }
-    if heads.size == 2
+    pieces = contacts.interacting(body_region).each.to_a
+    heads = pieces.collect { |contact| touch_segments(contact, body_region) }
+    joining = pieces.select { |contact| stretches(contact, body_region) > 1 }
+    if !joining.empty?
+      problems.push([kind, body.bbox, "ends joined by GatPoly at #{place(joining[0].bbox)}"])
+    elsif heads.size == 2
       candidates.push({ :kind => kind, :body => body, :heads => heads })
     else
-      problems.push([kind, body.bbox, "#{kind} body at #{place(body.bbox)} has #{heads.size} contact(s), needs 2"])
+      problems.push([kind, body.bbox, "has #{heads.size} contact(s), needs 2"])
     end
   end
 end
@@ -198,7 +208,7 @@ candidates.sort_by { |candidate| reading_order(candidate[:body].bbox) + [candida
   body = candidate[:body]
   device = candidate[:device]
   if !device
-    problems.push([candidate[:kind], body.bbox, "#{candidate[:kind]} body at #{place(body.bbox)} gave no device"])
+    problems.push([candidate[:kind], body.bbox, "gave no device"])
     next
   end
   count += 1

@@ -13,49 +13,12 @@ Using the tool
     make res                            # every case of tests/cases/ into build/res/report.csv
     make res-proof                      # the proof over that report
 
-The layout must have one top cell.
-For each body the tool prints and writes one row, and the rows are ordered by place (top cell, then the centre's y and x), so the same layout always gives the same report whatever order its shapes were drawn in.
-
-.. list-table::
-   :header-rows: 1
-
-   * - column
-     - meaning
-   * - ``case``, ``cell``, ``x_um``, ``y_um``
-     - the GDS file's name (or the case's name), the top cell and the centre of the body's bounding box in um, so that you can find the body in the layout
-   * - ``kl_w_um``, ``kl_l_um``, ``kl_squares``
-     - W, L and L/W from KLayout's own resistor extractor, run by ``decks/res_extract.lylvs``
-   * - ``sq_squares``, ``corners``
-     - the squares count of ``ebterm.res.squares``, and the number of bend corners in it
-   * - ``fd_squares``, ``fd_err_squares``
-     - the finite-difference value of ``ebterm.res.fdm`` (Richardson estimate) and its mesh error bar
-   * - ``kit_squares``, ``kit_leff_um``
-     - the length that the kit's rppd and rsil models assign to the same shape, ``leff = (b+1) l + (2/kappa weff + ps) b`` with kappa = 1.85, which is 0.54 square per corner
-   * - ``magic_squares``, ``magic_l_um``
-     - the centre-line length that Magic extracts, a full square per corner
-   * - ``end_ohm``
-     - both ends of the kit model, 35 ohm um (rppd) or 4.5 ohm um (rsil) over each contact's width
-   * - ``ohm_tt``, ``ohm_ss``, ``total_tt_ohm``, ``total_ss_ohm``
-     - the squares count times the sheet resistance of the kit's ``cornerRES.lib`` (rppd 260 and 286, rsil 7 and 7.98 ohm per square at typical and worst case), without and with the ends
-   * - ``kitlvs_w_um``, ``kitlvs_l_um``, ``kitlvs_ps_um``, ``kitlvs_b``, ``kitlvs_squares``
-     - what the kit's own LVS deck extracts for the body (``run_lvs.py --net_only --no_simplify``, with its resistor combiner off), and the squares the kit model gives for it
-   * - ``schematic_squares``
-     - for a kit PCell case, the PCell's own w, l and b through the kit model, which is what a schematic with that PCell simulates
-   * - ``straight``
-     - 1 for a rectangle whose contacts cover two opposite ends
-   * - ``note``
-     - why a method left its columns empty, or why the body has no numbers at all
-
+The tool reads every top cell of the layout, or the cells that ``--top`` names.
+For each body it prints and writes one row, and the rows are ordered by place (top cell, then the centre's y and x), so the same layout always gives the same report whatever order its shapes were drawn in.
+The columns, their units and what the tool does with rhigh bodies, refused bodies and an empty layout are listed in the README's resistor section.
 The lengths in ``kit_leff_um`` and ``magic_l_um`` are squares times the wider contact's width.
-An rhigh body is recognised and printed as out of scope.
-
-A body that one method cannot handle keeps its row.
-That method's columns stay empty and the reason goes into ``note``, while the other methods' numbers stand.
-PolyRes that forms no body, PolyRes without EXTBlock and a body with other than two contacts also get a row with their place and the reason, and no numbers.
-``ebterm-res`` writes the whole report first and then exits non-zero, naming each such body, so one odd body never hides the numbers of the others.
 ``make res`` prints the notes of the cases and leaves the judging to ``make res-proof``.
 The solver's CPU time is printed, not written into the report, because it differs from run to run.
-A note from the kit's LVS reading (w = 0, or no device of its own) never changes the exit status, because that reading is there for comparison.
 
 How each number is found
 ------------------------
@@ -69,6 +32,8 @@ The squares count slices the body into rectangles along the current and counts e
 A contact that covers only part of an end is taken as the whole end, and a contact on a long side makes the piece under it a corner.
 Where the width changes along the current (a step), the rectangles on either side are counted in series, each as its own length over its own width.
 A branch that reaches no contact (a dead end, a stub off a side, a band run on past its contact) carries no current and counts nothing.
+So does a run carried on beyond a corner, as long as the stretch of path it lies beside spans at most two squares (the corner and about one square of the leg beyond it).
+A grid line that starts at a vertex in another leg is dropped where it crosses a piece that no vertex of its own ends, so that a distant notch does not split a corner in two.
 The count cannot tell a wider section in the middle of a bar from such a stub, because neither reaches a contact, so it counts that section at the bar's width.
 A cell that carries current beside a corner, such as a band wider than the leg it turns from, is refused with a note.
 
@@ -81,7 +46,7 @@ Near a re-entrant corner the observed order is 1.33, and near the end of a side 
 Results
 -------
 
-All figures in this section are from ``make res-proof`` on the 67 shape cases of ``tests/cases/`` and the 24 kit PCells (``build/res/report.csv``).
+All figures in this section are from ``make res-proof`` on the 77 shape cases of ``tests/cases/`` and the 24 kit PCells (``build/res/report.csv``).
 
 Straight bars
 ~~~~~~~~~~~~~
@@ -230,11 +195,40 @@ The stub, run-on and bulge cases are built on a 1 um wide bar or on the 2-bend m
      - 11.00
      - 10.00
      - 8.4981 +/- 0.0014
+   * - ``dead_corner_rppd``
+     - 2-bend meander, bottom joint carries on 4 um beyond the last leg
+     - 17.36
+     - 11.36
+     - 11.424 +/- 0.007
+   * - ``dead_corner_wide_rppd``
+     - the same run 2 um wide, so it also lies beside the last leg for 1 um
+     - 17.36
+     - 11.36
+     - 11.189 +/- 0.007
+   * - ``dead_corner_offset_rppd``
+     - the same run 1 um wide, shifted up by 0.5 um
+     - 17.36
+     - refused
+     - 11.371 +/- 0.007
+   * - ``dead_end_rppd``
+     - last leg runs on 4 um past contact B, which sits on its side
+     - 17.36
+     - 10.86
+     - 10.903 +/- 0.012
+   * - ``dead_end_wide_rppd``
+     - the same, 2 um wide from 0.5 um past the contact
+     - 18.36
+     - 10.86
+     - 10.903 +/- 0.012
 
 At a step the count reads low, because the current spreads into the wide piece over a length of about its width, and that spreading resistance is left out.
 It is 0.125 square (2.0%) for the centred step and 0.25 square (4.0%) for the step along one edge, where the current must also move sideways.
 Both steps are misses in rppd and rsil.
 Little current enters the dead branches, so counting them as nothing stays within 0.7% of the solver on the stub (+0.40%), the run-on (-0.39%) and the foot (+0.70%).
+A run of four squares carried on beyond the last corner costs the count nothing either (-0.56% against the solver, the same as the plain meander), and a 4 um run-on past a side contact gives the same -0.39% as the 1 um one, straight or widened.
+The wide run beyond the corner lies beside the first square of the leg, where some current spreads into it, so the count, which gives it nothing, reads 1.5% high.
+The shifted run is a miss: its lower edge ends in a vertex halfway across the joint, which splits the corner, and the count refuses the shape.
+KLayout's W/L adds every dead run's edges to L and reads 52% high on these shapes.
 The unequal L is 1.1% low, because its corner between legs of 1 um and 2 um is worth more than half a square.
 The bulge is the count's blind spot: a 4 um long section twice as wide carries current like a step and a step back, and the count, which sees no contact on it, reads 17.7% high.
 KLayout's W/L takes W as the mean of the contact widths on the steps and adds the stub's edges to L, so it is wrong on every one of these shapes.
@@ -373,7 +367,7 @@ The largest mesh error bar of any case is 0.30% (``same_side_rppd``), so the mar
 It is set at 2% because the sheet resistance alone moves 10% between the typical and the worst-case corner, and a shape error of a fifth of that is below what a designer sizing an rppd or rsil resistor can act on.
 
 On a kit PCell the solver must also lie within the same tolerance of the schematic value.
-Twenty-two bodies miss, and they are kept in ``tests/cases/misses.txt`` with their reasons: the partial end contact in rppd and rsil (4.2% low), the L with one-square legs (2.3% low), the centred step (2.0% low), the step along one edge (4.0% low) and the bulge (17.7% high), each in rppd and rsil, and the twelve 0.5 um PCells, whose schematic value carries the kit's width bias.
+Twenty-four bodies miss, and they are kept in ``tests/cases/misses.txt`` with their reasons: the partial end contact in rppd and rsil (4.2% low), the L with one-square legs (2.3% low), the centred step (2.0% low), the step along one edge (4.0% low), the bulge (17.7% high) and the shifted dead run beyond a corner (refused by the count), each in rppd and rsil, and the twelve 0.5 um PCells, whose schematic value carries the kit's width bias.
 An empty number fails the proof on a straight bar, and is a miss on any other body, so it must be listed with its reason like any other.
 ``make res-proof`` fails on a miss that is not listed and on a listed one that no longer misses.
 The fault ``tests/faults/corner_full_square.patch`` counts every corner as a whole square, which moves every bent case by 0.44 square a corner, and the proof then fails with new misses (signoff's faults check runs it).

@@ -7,6 +7,7 @@ import random
 import re
 from concurrent.futures import ThreadPoolExecutor
 
+import klayout.db as db
 import pytest
 
 from ebterm.res import deck, shapes
@@ -199,13 +200,14 @@ def test_rhigh_is_out_of_scope(runs):
     ("short_contact", "rppd", "has 1 contact"),
     ("corner_contact", "rppd", "has 1 contact"),
 ])
-def test_problem_names_a_place(runs, name, kind, words):
+def test_problem_keeps_its_place(runs, name, kind, words):
+    # the place is in the box only, so that a message never names it twice
     extraction = result(runs, name)
     problem, = extraction.problems
     print(f"res deck: {name}: {problem}")
     assert extraction.bodies == []
     assert problem.kind == kind
-    assert re.search(PLACE, problem.message)
+    assert not re.search(PLACE, problem.message)
     assert words in problem.message
     assert problem.box == pytest.approx(bbox(layouts()[name][0].body), abs=1e-4)
 
@@ -244,7 +246,7 @@ body\t1\trppd\t1\t3\t0,0 0,3 1,3 1,0\t0
 contact\t1\t0,0,1,0
 contact\t1\t0,3,1,3
 rhigh\t5,0,6,3
-problem\trsil\t8,0,9,3\trsil body at (8.5, 1.5) has 1 contact(s), needs 2
+problem\trsil\t8,0,9,3\thas 1 contact(s), needs 2
 end\t1
 """
 
@@ -267,7 +269,7 @@ def test_parser_reads_a_report():
     (GOOD_REPORT.replace("1,0\t0\n", "1,0\n"), "cannot read"),
     (GOOD_REPORT.replace("1,0\t0\n", "1,0\tnone\n"), "not a whole number"),
     (GOOD_REPORT.replace("problem\trsil", "problem\trhigh"), "unknown kind"),
-    (GOOD_REPORT.replace("\trsil body at (8.5, 1.5) has 1 contact(s), needs 2", "\t"), "cannot read"),
+    (GOOD_REPORT.replace("\thas 1 contact(s), needs 2", "\t"), "cannot read"),
     ("", "report is empty"),
     (GOOD_REPORT.replace("rhigh", "rhi gh"), "cannot read"),
     (GOOD_REPORT.replace("end\t1\n", ""), "no end line"),
@@ -280,3 +282,17 @@ def test_parser_reads_a_report():
 def test_parser_rejects(text, words):
     with pytest.raises(DeckError, match=re.escape(words)):
         deck.parse_report(text)
+
+
+def test_cells_to_read(tmp_path):
+    layout = shapes.to_layout([case_file("bar_rppd_w1_sq1")], "WITH_BODY")
+    layout.create_cell("EMPTY").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    gds = str(tmp_path / "two.gds")
+    layout.write(gds)
+    assert deck.cells_to_read(gds) == ["WITH_BODY"]
+    assert deck.cells_to_read(gds, ["EMPTY"]) == []
+    with pytest.raises(DeckError, match="no cell named NONE"):
+        deck.cells_to_read(gds, ["WITH_BODY", "NONE"])
+    with pytest.raises(DeckError, match="2 top cells"):
+        deck.extract(gds, str(tmp_path / "work"))
+    assert deck.extract(gds, str(tmp_path / "work"), "WITH_BODY").top == "WITH_BODY"

@@ -1,6 +1,9 @@
 import copy
 import csv
 import os
+import tempfile
+
+import klayout.db as db
 
 import pytest
 
@@ -71,7 +74,8 @@ def test_error_case_keeps_a_row_with_its_place(name, tmp_path):
     row, = found
     print(f"{name}: {row['note']}")
     assert row["case"] == name
-    assert row["note"] and f"({row['x_um']:g}, {row['y_um']:g})" in row["note"]
+    assert row["note"] and row["x_um"] != "" and row["y_um"] != ""
+    assert f"({row['x_um']:g}, {row['y_um']:g})" not in row["note"]
     assert row["kl_squares"] == row["sq_squares"] == row["fd_squares"] == ""
 
 
@@ -174,10 +178,139 @@ def test_cli_fails_on_error_case(tmp_path):
     assert cli.main([gds, "--workdir", str(tmp_path / "work")]) == 1
 
 
-def test_cli_reports_rhigh_out_of_scope(tmp_path, capsys):
-    gds = shapes.to_gds(shapes.read(os.path.join(CASES, "errors", "rhigh_bar.shape")), str(tmp_path / "rhigh.gds"))
-    assert cli.main([gds, "--workdir", str(tmp_path / "work")]) == 0
-    assert "out of scope" in capsys.readouterr().out
+def test_rhigh_body_gets_a_row_out_of_scope(tmp_path, capsys):
+    rhigh = moved(shapes.read(os.path.join(CASES, "errors", "rhigh_bar.shape")), 10)
+    gds = shapes.to_gds([shapes.read(case("bar_rppd_w1_sq3")), rhigh], str(tmp_path / "mixed.gds"))
+    assert cli.main([gds, "-o", str(tmp_path / "mixed.csv")]) == 0
+    with open(tmp_path / "mixed.csv") as handle:
+        read = {row["kind"]: row for row in csv.DictReader(handle)}
+    assert set(read) == {"rppd", "rhigh"}
+    assert read["rhigh"]["note"] == "out of scope"
+    assert (float(read["rhigh"]["x_um"]), float(read["rhigh"]["y_um"])) == (10.5, 1.5)
+    assert read["rhigh"]["sq_squares"] == ""
+
+
+@pytest.mark.parametrize("drawn", ["rhigh_only", "no_resistor"])
+def test_layout_without_rppd_or_rsil_fails_alike(tmp_path, capsys, drawn):
+    gds = str(tmp_path / f"{drawn}.gds")
+    if drawn == "rhigh_only":
+        shapes.to_gds([shapes.read(os.path.join(CASES, "errors", "rhigh_bar.shape"))], gds)
+    else:
+        layout = db.Layout()
+        top = layout.create_cell("EMPTY")
+        top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+        layout.write(gds)
+    assert cli.main([gds, "-o", str(tmp_path / "out.csv")]) == 1
+    assert f"{gds}: no rppd or rsil body" in capsys.readouterr().err
+    assert not (tmp_path / "out.csv").exists()
+
+
+# keep the input
+
+@pytest.mark.parametrize("through_link", [False, True], ids=["same_path", "link"])
+def test_output_on_the_input_is_refused(tmp_path, capsys, through_link):
+    gds = shapes.to_gds([shapes.read(case("bar_rppd_w1_sq1"))], str(tmp_path / "bar.gds"))
+    before = open(gds, "rb").read()
+    output = gds
+    if through_link:
+        output = str(tmp_path / "report.csv")
+        os.symlink(gds, output)
+    assert cli.main([gds, "-o", output]) == 1
+    assert "is the input layout" in capsys.readouterr().err
+    assert open(gds, "rb").read() == before
+
+
+def test_stopped_write_leaves_no_half_report(tmp_path):
+    target = tmp_path / "report.csv"
+    target.write_text("old report\n")
+    broken = [{column: 1.0 for column in report.COLUMNS}, {"case": "no other column"}]
+    with pytest.raises(KeyError):
+        report.write_csv(broken, str(target))
+    assert target.read_text() == "old report\n"
+    assert os.listdir(tmp_path) == ["report.csv"]
+
+
+# every top cell
+
+def two_top_cells(path, names=("LEFT", "RIGHT")):
+    """One GDS with a top cell for each of two bodies."""
+    layout = db.Layout()
+    layout.dbu = shapes.DBU
+    for name, drawn in zip(names, (shapes.read(case("bar_rppd_w1_sq3")), shapes.read(case("l_short_rsil")))):
+        source = shapes.to_layout([drawn], name)
+        layout.create_cell(name).copy_tree(source.top_cell())
+    layout.write(path)
+    return path
+
+
+def test_every_top_cell_is_read(tmp_path):
+    gds = two_top_cells(str(tmp_path / "two_tops.gds"))
+    assert cli.main([gds, "-o", str(tmp_path / "both.csv")]) == 0
+    with open(tmp_path / "both.csv") as handle:
+        read = {row["cell"]: row for row in csv.DictReader(handle)}
+    assert set(read) == {"LEFT", "RIGHT"}
+    assert (read["LEFT"]["kind"], float(read["LEFT"]["sq_squares"])) == ("rppd", pytest.approx(3.0))
+    assert (read["RIGHT"]["kind"], float(read["RIGHT"]["sq_squares"])) == ("rsil", pytest.approx(2.5))
+    assert read["LEFT"]["kitlvs_squares"] != "" and read["RIGHT"]["kitlvs_b"] != ""
+
+
+def test_top_option_limits_the_run(tmp_path, capsys):
+    gds = two_top_cells(str(tmp_path / "two_tops.gds"))
+    assert cli.main([gds, "--top", "RIGHT", "-o", str(tmp_path / "right.csv")]) == 0
+    with open(tmp_path / "right.csv") as handle:
+        assert [row["cell"] for row in csv.DictReader(handle)] == ["RIGHT"]
+    assert cli.main([gds, "--top", "RIGHT", "--top", "MIDDLE"]) == 1
+    assert "no cell named MIDDLE" in capsys.readouterr().err
+
+
+# no leftovers
+
+@pytest.mark.parametrize("outcome", ["report", "refusal", "error_case"])
+def test_temporary_folder_is_removed(tmp_path, monkeypatch, outcome):
+    scratch = tmp_path / "scratch"
+    scratch.mkdir()
+    monkeypatch.setenv("TMPDIR", str(scratch))
+    monkeypatch.setattr(tempfile, "tempdir", str(scratch))
+    gds = shapes.to_gds([shapes.read(case("bar_rppd_w1_sq1"))], str(tmp_path / "bar.gds"))
+    if outcome == "report":
+        assert cli.main([gds, "-o", str(tmp_path / "bar.csv")]) == 0
+    elif outcome == "refusal":
+        assert cli.main([gds, "--top", "MISSING"]) == 1
+    else:
+        error = shapes.to_gds([shapes.read(os.path.join(CASES, "errors", "one_contact.shape"))],
+                              str(tmp_path / "one.gds"))
+        assert cli.main([error]) == 1
+    assert os.listdir(scratch) == []
+
+
+def test_keep_names_the_kept_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    gds = shapes.to_gds([shapes.read(case("bar_rppd_w1_sq1"))], str(tmp_path / "bar.gds"))
+    assert cli.main([gds, "--keep"]) == 0
+    kept = [name for name in os.listdir(tmp_path) if name.startswith("ebterm-res-")]
+    assert len(kept) == 1
+    assert str(tmp_path / kept[0]) in capsys.readouterr().err
+
+
+# ends joined by poly
+
+def test_joined_ends_are_named_once(tmp_path, capsys):
+    bar = shapes.read(case("bar_rppd_w1_sq3"))
+    layout = shapes.to_layout([bar], "JOINED")
+    poly = layout.layer(*shapes.LAYERS["GatPoly"])
+    # a GatPoly loop from head A round the right side to head B
+    for box in ((1.0, -0.43, 1.6, 0.0), (1.3, -0.43, 1.6, 3.43), (1.0, 3.0, 1.6, 3.43)):
+        layout.top_cell().shapes(poly).insert(db.DBox(*box))
+    gds = str(tmp_path / "joined.gds")
+    layout.write(gds)
+    assert cli.main([gds, "-o", str(tmp_path / "joined.csv")]) == 1
+    err = capsys.readouterr().err
+    with open(tmp_path / "joined.csv") as handle:
+        row, = csv.DictReader(handle)
+    print(err)
+    assert row["note"].startswith("ends joined by GatPoly at (")
+    line, = [line for line in err.splitlines() if "joined" in line]
+    assert line.count("(0.5, 1.5)") == 1
 
 
 # kit LVS reading
@@ -204,13 +337,13 @@ def test_kit_note_keeps_the_exit_status(tmp_path, capsys):
 
 
 def test_failed_kit_run_is_a_note_on_every_body(tmp_path, monkeypatch):
-    def broken(gds, workdir):
+    def broken(gds, workdir, top=None):
         raise kitlvs.KitLvsError("the kit's LVS deck stopped with exit code 1")
 
     monkeypatch.setattr(kitlvs, "extract", broken)
     halves = [shapes.read(case("rterm_s_half_lower")), shapes.read(case("rterm_s_half_upper"))]
     gds = shapes.to_gds(halves, str(tmp_path / "halves.gds"))
-    found, _, _ = report.gds_rows(gds, str(tmp_path / "work"), report.sheet_resistances())
+    found, _ = report.gds_rows(gds, str(tmp_path / "work"), report.sheet_resistances())
     assert [row["note"] for row in found] == ["kit LVS run failed: the kit's LVS deck stopped with exit code 1"] * 2
     assert report.noted(found) == []
 

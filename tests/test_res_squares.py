@@ -166,7 +166,14 @@ def test_kit_and_magic_order():
 
 @pytest.mark.parametrize("name", ALL)
 def test_swapped_contacts_same_count(name):
-    forward, backward = counted(name), counted(name, swap=True)
+    try:
+        forward = counted(name)
+    except sq.SquaresError:
+        # a shape the count refuses is refused both ways round
+        with pytest.raises(sq.SquaresError):
+            counted(name, swap=True)
+        return
+    backward = counted(name, swap=True)
     assert backward.corners == forward.corners
     assert backward.squares == pytest.approx(forward.squares, rel=1e-12)
 
@@ -289,6 +296,53 @@ def test_bulge_reaching_no_contact_is_taken_as_a_stub():
     result = count_polygons(body, rect(0, -0.43, 1, 0), rect(0, 10, 1, 10.43))
     assert result.squares == pytest.approx(10, rel=1e-9)
     assert result.dead_area_um2 == pytest.approx(4.0, rel=1e-9)
+
+
+# dead runs beyond a corner and past a contact
+
+def merged_points(*boxes):
+    region = shapes.region(rect(*boxes[0]))
+    for box in boxes[1:]:
+        region += shapes.region(rect(*box))
+    polygon, = list(region.merged().each())
+    return [(point.x * shapes.DBU, point.y * shapes.DBU) for point in polygon.each_point_hull()]
+
+
+def corner_run(dead_width, run=4.0):
+    """L of a 6 um bottom run and a 5 um leg; the bottom run carries on past the leg, dead_width wide."""
+    return merged_points((0, 0, 6, 1), (5, 0, 6, 5), (6, 0, 6 + run, dead_width))
+
+
+@pytest.mark.parametrize("name", ["dead_corner_rppd", "dead_corner_wide_rsil", "dead_end_rppd", "dead_end_wide_rsil"])
+def test_dead_run_counts_as_the_live_path(name):
+    plain = counted("meander2_rppd")
+    result = counted(name)
+    live = plain.squares if name.startswith("dead_corner") else counted("meander_runon_rppd").squares
+    print(f"{name}: {result.squares:.4f} squares, {result.dead_area_um2:.2f} um2 dead")
+    assert result.squares == pytest.approx(live, rel=1e-9)
+    assert result.dead_area_um2 >= 4.0
+
+
+@pytest.mark.parametrize("dead_width, dead", [(1.0, True), (2.5, True), (2.6, False)],
+                         ids=["same_width", "at_limit", "past_limit"])
+def test_dead_run_wrapping_a_corner_limit(dead_width, dead):
+    body = corner_run(dead_width)
+    contact_a, contact_b = rect(-0.43, 0, 0, 1), rect(5, 5, 6, 5.43)
+    if dead:
+        result = count_polygons(body, contact_a, contact_b)
+        assert result.squares == pytest.approx(5.0 + 0.5 + 4.0, rel=1e-9)
+        assert result.dead_area_um2 == pytest.approx(4.0 * dead_width, rel=1e-9)
+    else:
+        with pytest.raises(sq.SquaresError, match="outside what the count handles"):
+            count_polygons(body, contact_a, contact_b)
+
+
+def test_line_from_another_leg_does_not_split_a_corner():
+    # the widening of the last leg starts at y = 3.5, on a grid line through the top joint
+    result = counted("dead_end_wide_rppd")
+    corners = [piece.box for piece in result.pieces if piece.kind == "corner"]
+    assert len(corners) == 5
+    assert all((x2 - x1, y2 - y1) == (pytest.approx(1.0), pytest.approx(1.0)) for x1, y1, x2, y2 in corners)
 
 
 def test_unequal_legs_count_corner_as_half_square():

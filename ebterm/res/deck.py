@@ -10,6 +10,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(ROOT, "decks", "res_extract.lylvs")
 KINDS = ("rppd", "rsil")
+POLYRES = (128, 0)
 
 # A hung klayout is stopped after this many seconds
 GUARD_SECONDS = 300
@@ -148,8 +149,40 @@ def float_field(text, where):
         raise DeckError(f"{where}: {text!r} is not a number") from None
 
 
-def extract(gds_path, workdir):
-    """Run the deck on one GDS and return its bodies; any problem raises DeckError."""
+def read_layout(gds_path):
+    """The layout of one GDS; a garbled file gets a plain message."""
+    if not os.path.isfile(gds_path):
+        raise DeckError(f"{gds_path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise DeckError(f"{gds_path}: not a readable GDS or OASIS layout ({str(error).splitlines()[0]})") from None
+    return layout
+
+
+def cells_to_read(gds_path, names=None):
+    """Cells to run the deck on: every top cell, or the named cells, each only if it holds PolyRes."""
+    layout = read_layout(gds_path)
+    if names:
+        missing = [name for name in names if not layout.has_cell(name)]
+        if missing:
+            raise DeckError(f"{gds_path}: no cell named {', '.join(missing)}")
+        chosen = list(dict.fromkeys(names))
+    else:
+        chosen = [cell.name for cell in layout.top_cells()]
+        if not chosen:
+            raise DeckError(f"{gds_path}: no top cell")
+
+    # a cell without PolyRes under it can hold no resistor body
+    polyres = layout.find_layer(*POLYRES)
+    if polyres is None:
+        return []
+    return [name for name in chosen if not layout.cell(name).begin_shapes_rec(polyres).at_end()]
+
+
+def extract(gds_path, workdir, top=None):
+    """Run the deck on one cell of a GDS (its only top cell by default) and return its bodies."""
     if not os.path.isfile(gds_path):
         raise DeckError(f"{gds_path}: no such GDS file")
     klayout = shutil.which("klayout")
@@ -158,25 +191,25 @@ def extract(gds_path, workdir):
     if not os.path.isfile(DECK):
         raise DeckError(f"{DECK}: deck is missing")
 
-    # read the layout first, so a garbled file gets a plain message
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise DeckError(f"{gds_path}: not a readable GDS or OASIS layout ({str(error).splitlines()[0]})") from None
-    tops = [cell.name for cell in layout.top_cells()]
-    if len(tops) != 1:
-        raise DeckError(f"{gds_path}: {len(tops)} top cells ({', '.join(tops) or 'none'}), the tool reads one")
+    # name the cell, so that the deck never picks one itself
+    layout = read_layout(gds_path)
+    if top is None:
+        tops = [cell.name for cell in layout.top_cells()]
+        if len(tops) != 1:
+            raise DeckError(f"{gds_path}: {len(tops)} top cells ({', '.join(tops) or 'none'}), name one")
+        top = tops[0]
+    elif not layout.has_cell(top):
+        raise DeckError(f"{gds_path}: no cell named {top}")
 
     # remove a stale report before the run
     os.makedirs(workdir, exist_ok=True)
     stem = os.path.splitext(os.path.basename(gds_path))[0]
-    report = os.path.join(workdir, stem + ".res.tsv")
+    report = os.path.join(workdir, f"{stem}.{top}.res.tsv")
     if os.path.exists(report):
         os.remove(report)
 
     # run klayout in batch mode
-    command = [klayout, "-b", "-r", DECK, "-rd", f"input={os.path.abspath(gds_path)}",
+    command = [klayout, "-b", "-r", DECK, "-rd", f"input={os.path.abspath(gds_path)}", "-rd", f"top={top}",
                "-rd", f"report={os.path.abspath(report)}"]
     try:
         run = subprocess.run(command, capture_output=True, text=True, timeout=GUARD_SECONDS)
@@ -192,6 +225,9 @@ def extract(gds_path, workdir):
     with open(report) as handle:
         text = handle.read()
     try:
-        return parse_report(text)
+        extraction = parse_report(text)
     except DeckError as error:
         raise DeckError(f"{gds_path}: {error}") from None
+    if extraction.top != top:
+        raise DeckError(f"{gds_path}: the deck read cell {extraction.top}, not {top}")
+    return extraction

@@ -287,8 +287,8 @@ def whole_value(values, name, spot):
     return int(value)
 
 
-def extract(gds, workdir):
-    """Run the kit's LVS deck on one GDS and return its rppd and rsil devices."""
+def extract(gds, workdir, top=None):
+    """Run the kit's LVS deck on one GDS (one named cell of it, if given) and return its rppd and rsil devices."""
     if not os.path.isfile(gds):
         raise KitLvsError(f"{gds}: no such GDS file")
     script = run_lvs_script()
@@ -314,6 +314,8 @@ def extract(gds, workdir):
     # run net-only without any merging of devices
     command = [sys.executable, script, "--layout=layout.gds", "--run_dir=.", "--net_only",
                "--no_simplify", "--no_series_res", "--no_parallel_res", "--spice_comments"]
+    if top:
+        command.append(f"--topcell={top}")
     output = run_guarded(command, workdir, gds)
     with open(os.path.join(workdir, "run.out"), "w") as handle:
         handle.write(output)

@@ -9,12 +9,16 @@ import math
 import os
 import re
 import sys
+import tempfile
 
 from ebterm.charz import ngspice
 from ebterm.res import deck, fdm, kitlvs, pcells, shapes, squares
 
 # end resistance of the kit model, ohm um over the contact width, each end
 END_OHM_UM = {"rppd": 35.0, "rsil": 4.5}
+
+# note of an rhigh body, which the tool does not measure
+OUT_OF_SCOPE = "out of scope"
 
 # kit model corners: typical, and the worst case that the ss corner uses
 CORNERS = {"tt": "res_typ", "ss": "res_wcs"}
@@ -161,7 +165,7 @@ def add_kit_reading(rows, bodies, devices):
 
 
 def finish(row):
-    notes = row["own_notes"] + ([row["kit_note"]] if row.get("kit_note") else [])
+    notes = row["own_notes"] + [row[key] for key in ("kit_note", "scope_note") if row.get(key)]
     row["note"] = "; ".join(notes)
     return row
 
@@ -170,32 +174,50 @@ def place_key(row):
     return (row["cell"], row["y_um"], row["x_um"], row["kind"], row["case"])
 
 
-def kit_devices(gds, workdir):
+def kit_devices(gds, workdir, top=None):
     """The kit deck's devices of one GDS, or the reason its run failed."""
     try:
-        return kitlvs.extract(gds, os.path.join(workdir, "kitlvs"))
+        return kitlvs.extract(gds, os.path.join(workdir, "kitlvs"), top)
     except kitlvs.KitLvsError as error:
         return str(error)
 
 
-def gds_rows(gds, workdir, sheet, case=None, devices=None):
-    """Rows for every rppd and rsil body of one GDS in order of place, the rhigh bodies, and solver time."""
-    extraction = deck.extract(gds, workdir)
-    if not extraction.bodies and not extraction.rhigh and not extraction.problems:
-        raise ReportError(f"{gds}: no resistor body")
-    name = case or os.path.splitext(os.path.basename(gds))[0]
+def cell_rows(gds, workdir, sheet, name, top, devices=None):
+    """Rows of every body under one cell, and the solver time."""
+    extraction = deck.extract(gds, workdir, top)
     rows, seconds = [], 0.0
     for body in extraction.bodies:
         row, spent = body_row(name, extraction.top, body, sheet)
         rows.append(row)
         seconds += spent
     if extraction.bodies:
-        add_kit_reading(rows, extraction.bodies, kit_devices(gds, workdir) if devices is None else devices)
+        add_kit_reading(rows, extraction.bodies, kit_devices(gds, workdir, top) if devices is None else devices)
     for problem in extraction.problems:
         row = empty_row(name, extraction.top, problem.kind, problem.box)
         row["own_notes"].append(problem.message)
         rows.append(row)
-    return sorted((finish(row) for row in rows), key=place_key), extraction.rhigh, seconds
+    for box in extraction.rhigh:
+        row = empty_row(name, extraction.top, "rhigh", box)
+        row["scope_note"] = OUT_OF_SCOPE
+        rows.append(row)
+    return rows, seconds
+
+
+def gds_rows(gds, workdir, sheet, case=None, devices=None, tops=None):
+    """Rows for every body under each top cell of one GDS (or each named cell), in order of place, and solver time.
+
+    A layout with no rppd or rsil body and no problem fails, whether or not it holds rhigh.
+    """
+    cells = deck.cells_to_read(gds, tops)
+    name = case or os.path.splitext(os.path.basename(gds))[0]
+    rows, seconds = [], 0.0
+    for number, top in enumerate(cells):
+        found, spent = cell_rows(gds, os.path.join(workdir, f"cell{number}"), sheet, name, top, devices)
+        rows += found
+        seconds += spent
+    if not any(row["kind"] != "rhigh" for row in rows):
+        raise ReportError(f"{gds}: no rppd or rsil body")
+    return sorted((finish(row) for row in rows), key=place_key), seconds
 
 
 # cases: shape files and kit PCells
@@ -221,7 +243,7 @@ def case_rows(case, build, sheet, kit=None):
         devices = kit[name]
         if not isinstance(devices, str):
             devices = [kitlvs.Device(**device) for device in devices]
-    rows, rhigh, seconds = gds_rows(gds, folder, sheet, case=name, devices=devices)
+    rows, seconds = gds_rows(gds, folder, sheet, case=name, devices=devices)
     if len(rows) != 1:
         raise ReportError(f"{name}: {len(rows)} bodies, expected one")
     if isinstance(case, pcells.Pcell):
@@ -270,12 +292,24 @@ def table_line(row):
 
 
 def write_csv(rows, path, columns=COLUMNS):
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(columns)
-        for row in rows:
-            writer.writerow([text_value(row[column]) for column in columns])
+    """Write the report beside its target and rename it, so that a stopped run leaves no half report."""
+    folder = os.path.dirname(os.path.abspath(path))
+    os.makedirs(folder, exist_ok=True)
+    handle = tempfile.NamedTemporaryFile("w", newline="", dir=folder, prefix="." + os.path.basename(path) + ".",
+                                         suffix=".part", delete=False)
+    try:
+        with handle:
+            writer = csv.writer(handle)
+            writer.writerow(columns)
+            for row in rows:
+                writer.writerow([text_value(row[column]) for column in columns])
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(handle.name, 0o666 & ~umask)
+        os.replace(handle.name, path)
+    except BaseException:
+        os.unlink(handle.name)
+        raise
 
 
 def gather(function, cases, jobs, show):

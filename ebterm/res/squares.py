@@ -11,6 +11,9 @@ DBU = 0.001
 KAPPA = 1.85
 CORNER_SQUARES = 0.5
 
+# most path squares that a dead run wrapping one corner may lie beside
+DEAD_WRAP_SQUARES = 2.0
+
 OPPOSITE = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}
 
 
@@ -271,13 +274,71 @@ def _contact(body, edges, label, cuts):
     return raw, sorted(set(touches))
 
 
+def _blocks(body, cuts):
+    """Inside grid cells joined across grid lines that no body vertex ends.
+
+    A grid line runs across the whole body from each vertex, so a notch far
+    away would slice a corner in two. Each line is taken as chords, each a
+    stretch with inside cells on both sides. A chord that ends in a body
+    vertex stays, and so does one beside a cell that a contact cuts; every
+    other chord is removed. Every reflex vertex keeps both its chords, so the
+    joined cells are rectangles again.
+    """
+    vertices = set(body.ring)
+    columns, rows = len(body.xs) - 1, len(body.ys) - 1
+    cut = {(i, j) for (_, i, j) in cuts}
+    parent = {cell: cell for cell, inside in body.inside.items() if inside}
+
+    def find(cell):
+        while parent[cell] != cell:
+            parent[cell] = parent[parent[cell]]
+            cell = parent[cell]
+        return cell
+
+    # chords along x, then along y
+    for axis in ("x", "y"):
+        lines, along = (range(1, rows), columns) if axis == "x" else (range(1, columns), rows)
+        for line in lines:
+            chord = []
+            for k in range(along + 1):
+                pair = (((k, line - 1), (k, line)) if axis == "x" else ((line - 1, k), (line, k))) if k < along else None
+                if pair and body.is_inside(*pair[0]) and body.is_inside(*pair[1]):
+                    chord.append(pair)
+                    continue
+                if chord:
+                    first, last = chord[0][1], chord[-1][1]
+                    if axis == "x":
+                        ends = ((body.xs[first[0]], body.ys[line]), (body.xs[last[0] + 1], body.ys[line]))
+                    else:
+                        ends = ((body.xs[line], body.ys[first[1]]), (body.xs[line], body.ys[last[1] + 1]))
+                    if not any(end in vertices for end in ends) and not any(c in cut for p in chord for c in p):
+                        for low, high in chord:
+                            parent[find(low)] = find(high)
+                chord = []
+
+    # gather each group as one rectangle
+    groups = {}
+    for cell in parent:
+        groups.setdefault(find(cell), []).append(cell)
+    blocks = []
+    for members in groups.values():
+        i0, i1 = min(i for i, _ in members), max(i for i, _ in members)
+        j0, j1 = min(j for _, j in members), max(j for _, j in members)
+        if len(members) != (i1 - i0 + 1) * (j1 - j0 + 1):
+            raise SquaresError("joined cells do not form a rectangle; this shape is outside what the count handles")
+        blocks.append((i0, i1, j0, j1, len(members) == 1 and members[0] in cut))
+    return blocks
+
+
 def _cells(body, cuts):
     cells = []
-    for (i, j), inside in sorted(body.inside.items()):
-        if not inside:
-            continue
-        xs = sorted({body.xs[i], body.xs[i + 1]} | cuts.get(("x", i, j), set()))
-        ys = sorted({body.ys[j], body.ys[j + 1]} | cuts.get(("y", i, j), set()))
+    for i0, i1, j0, j1, was_cut in sorted(_blocks(body, cuts), key=lambda item: (item[0], item[2])):
+        xs = {body.xs[i0], body.xs[i1 + 1]}
+        ys = {body.ys[j0], body.ys[j1 + 1]}
+        if was_cut:
+            xs |= cuts.get(("x", i0, j0), set())
+            ys |= cuts.get(("y", i0, j0), set())
+        xs, ys = sorted(xs), sorted(ys)
         for x1, x2 in zip(xs, xs[1:]):
             for y1, y2 in zip(ys, ys[1:]):
                 cells.append((x1, y1, x2, y2))
@@ -410,9 +471,16 @@ def _runs(cells, path, sides):
     return runs
 
 
-def _side_groups(cells, links, path, runs, fed_cells):
+def _side_groups(cells, links, path, sides, fed_cells):
     """Cells off the path that carry current, and the area of those that do not."""
     on_path = {number: place for place, number in enumerate(path)}
+    corner = [OPPOSITE[enter] != leave for enter, leave in sides]
+    run = _runs(cells, path, sides)
+    squares = []
+    for number, (enter, leave), turning in zip(path, sides, corner):
+        x1, y1, x2, y2 = cells[number]
+        along, across = ((x2 - x1), (y2 - y1)) if enter in ("left", "right") else ((y2 - y1), (x2 - x1))
+        squares.append(CORNER_SQUARES if turning else along / across)
     seen, live, dead = set(), set(), []
     for start in range(len(cells)):
         if start in on_path or start in seen:
@@ -427,10 +495,19 @@ def _side_groups(cells, links, path, runs, fed_cells):
                     seen.add(other)
                     stack.append(other)
 
-        # a group that reaches no contact and hangs off one straight run is a dead end
+        # A group that reaches no contact and hangs off one straight run is a
+        # dead end. So is one that wraps a single corner, if the stretch it
+        # meets spans no more than DEAD_WRAP_SQUARES of the path: beyond that
+        # it runs beside a leg and carries current.
         fed = any(number in fed_cells for number in group)
-        joined = {runs[on_path[other]] for number in group for other in links[number] if other in on_path}
-        if fed or len(joined) > 1:
+        places = sorted({on_path[other] for number in group for other in links[number] if other in on_path})
+        if not places:
+            raise SquaresError(f"{_box_um(cells[start])} is not connected to the path")
+        unbroken = places[-1] - places[0] + 1 == len(places)
+        turns = sum(corner[place] for place in places)
+        runs = len({run[place] for place in places})
+        span = sum(squares[place] for place in places)
+        if fed or not unbroken or turns > 1 or (runs > 1 and (turns == 0 or span > DEAD_WRAP_SQUARES)):
             live.update(group)
         else:
             dead += group
@@ -478,8 +555,9 @@ def count(body_points, contact_a_edges, contact_b_edges):
     joining legs of unequal width is only an estimate.
 
     Cells off the path fall into connected groups. A group that touches a
-    contact where it is drawn, or that joins the path in more than one straight run or corner,
-    carries current: each of its cells must lie beside a straight piece over
+    contact where it is drawn, that meets the path in two or more separate
+    stretches, or that joins more than one straight run or corner (beyond the
+    dead runs below), carries current: each of its cells must lie beside a straight piece over
     that piece's whole length, and widens it. A straight piece counts its
     length along the current over its total width across, and pieces in series
     add, so a width step is two rectangles in series, each its own length over
@@ -487,9 +565,13 @@ def count(body_points, contact_a_edges, contact_b_edges):
     the count reads low behind a step from a wide piece into a narrow one and
     is only exact where both widths run far from the step.
 
-    A group that touches no contact and hangs off a single straight run or
-    corner is a dead end (a stub off a side, a band run on past its contact),
-    carries no current and counts nothing. A wider section in the middle of a
+    A group that touches no contact and hangs off a single straight run is a
+    dead end (a stub off a side, a band run on past its contact), carries no
+    current and counts nothing. So is a group that wraps one corner where the
+    stretch of path it meets spans at most DEAD_WRAP_SQUARES squares (a run
+    carried on beyond a corner, also one wider than the leg it turns into). The
+    current spreads a little into such a run where it lies beside the leg, so
+    the count reads slightly high there. A wider section in the middle of a
     bar that reaches no contact looks the same to the count, so it is counted
     at the bar's width and reads high.
 
@@ -531,10 +613,9 @@ def count(body_points, contact_a_edges, contact_b_edges):
     path, entry_side, exit_side = found
     _check_contacts(cells, path, from_a, to_b)
     sides = _directions(cells, links, path, entry_side, exit_side)
-    runs = _runs(cells, path, sides)
     # judge side groups by the contacts as drawn, not widened to a whole end
     drawn = set(_touching(body, cells, raw_a)) | set(_touching(body, cells, raw_b))
-    live, dead = _side_groups(cells, links, path, runs, drawn)
+    live, dead = _side_groups(cells, links, path, sides, drawn)
 
     # add up the pieces along the path, each straight one with the cells beside it
     pieces = []

@@ -170,6 +170,40 @@ def dead_branches(kind):
                   + shape.note.split(", ", 1)[1])
     yield shape
 
+    # meanders whose bottom joint carries on 4 um beyond the last leg, at the
+    # joint's width, twice that width, and shifted up by half a width
+    run = 4.0
+    for name, low, high, words in (("dead_corner", -width, 0.0, "at the joint's width"),
+                                   ("dead_corner_wide", -width, width, f"{2 * width:g} um wide"),
+                                   ("dead_corner_offset", -width / 2, width / 2,
+                                    f"shifted up by {width / 2:g} um")):
+        shape = meander(kind, f"{name}_{kind}", width, 3.0, 2, PS)
+        region = shapes_region(shape.body) + shapes_region(rect(last + width, low, last + width + run, high))
+        merged = list(region.merged().each())
+        assert len(merged) == 1
+        shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+        shape.note = (f"2 bends, the bottom joint carries on {run:g} um beyond the last leg, {words}; "
+                      + shape.note.split(", ", 1)[1])
+        yield shape
+
+    # meanders whose last leg runs on 4 um past a contact on its side, straight
+    # on, and widening to twice its width 0.5 um past the contact
+    for name, extra, words in (("dead_end", [rect(last, 3.0, last + width, 3.0 + run)], "straight on"),
+                               ("dead_end_wide", [rect(last, 3.0, last + width, 3.5),
+                                                  rect(last, 3.5, last + 2 * width, 3.0 + run)],
+                                f"{2 * width:g} um wide from 0.5 um past the contact")):
+        shape = meander(kind, f"{name}_{kind}", width, 3.0, 2, PS)
+        region = shapes_region(shape.body)
+        for points in extra:
+            region += shapes_region(points)
+        merged = list(region.merged().each())
+        assert len(merged) == 1
+        shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+        shape.contacts["B"] = head_right(kind, 3.0 - width, 3.0, last + width)
+        shape.note = (f"2 bends, last leg runs on {run:g} um past contact B on its right side, {words}; "
+                      + shape.note.split(", ", 1)[1])
+        yield shape
+
     # wider middle section that reaches no contact
     bulge_low, bulge_high = 3.0, 7.0
     body = [(0, 0), (width, 0), (width, bulge_low), (2 * width, bulge_low), (2 * width, bulge_high),

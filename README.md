@@ -42,6 +42,9 @@ The views of a cell are:
 | Verilog | `cells/CELL/CELL.v` |
 | layout generator | `cells/CELL/CELL.py`, run with `klayout -zz -r` |
 
+`make pictures` renders a PNG of each built cell in the kit's layer colours into `build/pictures/` (`klayout -zz` with a `LayoutView`), so you can look at a cell without opening the GUI.
+The pictures are not committed.
+
 How to draw a new cell on the template is described in `doc/template.rst`.
 
 ## Resistor tool
@@ -49,15 +52,47 @@ How to draw a new cell on the template is described in `doc/template.rst`.
 The resistor tool reads a GDS, finds every rppd and rsil body with the kit's own LVS derivations, and reports for each body the W and L of KLayout's resistor extractor, a squares count that takes each bend corner as half a square, a finite-difference solution with its mesh error, the kit model's length and Magic's centre-line length for comparison, and the body and end resistance at tt and ss.
 Beside them it gives what the kit's own LVS deck extracts for the body (w, l, ps, b) and the squares the kit model gives for those values, which is what a design signed off with the kit simulates.
 
+    ebterm-res FILE.gds -o FILE.csv    # every top cell of any layout (python -m ebterm.res does the same)
+    ebterm-res FILE.gds --top NAME     # only cell NAME; repeat --top for more cells
     make res                           # every case in tests/cases/ and the kit PCells of tests/cases/pcells.txt into build/res/report.csv
     make res-proof                     # the proof: misses in tests/cases/misses.txt, kit LVS notes in tests/cases/kitlvs_notes.txt
-    ebterm-res FILE.gds [-o FILE.csv]  # any layout (python -m ebterm.res FILE.gds does the same)
+
+The tool reads every top cell of the layout, or the cells that `--top` names, and skips a cell that holds no PolyRes under it.
+The kit's LVS deck runs once for each cell that holds a body.
+A `--top` name that is not in the layout fails the run.
+On the kit's own libraries, `ebterm-res $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds` reads 46 top cells, of which three hold a body, and writes three rows in 12.6 s, and `sg13g2_io.gds` (one top cell, two rppd bodies) takes 46 s, most of it in the kit's LVS deck (8 cores, run with `/usr/bin/time`).
 
 Every row names the top cell and the centre of the body, and rows are ordered by place.
-An rhigh body is reported as out of scope.
+
+| column | unit | meaning |
+|---|---|---|
+| `case`, `cell` | | the GDS file's name (or the case's name), and the top cell the body lies in |
+| `x_um`, `y_um` | um | centre of the body's bounding box in that cell |
+| `kind` | | rppd, rsil, rhigh, or PolyRes for PolyRes that forms no body |
+| `kl_w_um`, `kl_l_um`, `kl_squares` | um, um, squares | W, L and L/W of KLayout's resistor extractor |
+| `sq_squares`, `corners` | squares, count | the squares count and the bend corners in it |
+| `fd_squares`, `fd_err_squares` | squares | the finite-difference value and its mesh error bar |
+| `kit_squares`, `kit_leff_um` | squares, um | the length that the kit's rppd and rsil models assign to the counted shape (0.54 square a corner) |
+| `magic_squares`, `magic_l_um` | squares, um | Magic's centre-line length (a full square a corner) |
+| `end_ohm` | ohm | both ends of the kit model (35 ohm um for rppd, 4.5 ohm um for rsil, over each contact's width) |
+| `ohm_tt`, `ohm_ss` | ohm | the squares count times the sheet resistance of the kit's `cornerRES.lib` at typical and worst case |
+| `total_tt_ohm`, `total_ss_ohm` | ohm | the same with the ends |
+| `kitlvs_w_um`, `kitlvs_l_um`, `kitlvs_ps_um`, `kitlvs_b` | um, um, um, count | what the kit's LVS deck extracts for the body |
+| `kitlvs_squares` | squares | the kit model's squares for those values |
+| `schematic_squares` | squares | for a kit PCell case, the PCell's own w, l and b through the kit model |
+| `straight` | 0 or 1 | 1 for a rectangle whose contacts cover two opposite ends |
+| `note` | | why a method left its columns empty, why a body has no numbers, or "out of scope" for rhigh |
+
+An rhigh body gets a row with its place and the note "out of scope", and no numbers.
 A body that one method cannot handle keeps its row, with that method's columns empty and the reason in `note`.
-PolyRes that forms no body, a body with other than two contacts, and PolyRes without EXTBlock get a row with their place and the reason.
-`ebterm-res` writes the whole report and then exits non-zero, naming each such body.
+PolyRes that forms no body, a body with other than two contacts, a body whose two ends are joined by one piece of GatPoly ("ends joined by GatPoly at (x, y)") and PolyRes without EXTBlock also get a row with their place and the reason.
+`ebterm-res` writes the whole report and then exits non-zero, naming each such body and its place once.
+A layout with no rppd or rsil body fails with the same message whether or not it holds rhigh, and writes no report.
+A note from the kit's LVS reading never changes the exit status.
+
+The report is written beside its target under a temporary name and renamed at the end, so a stopped run never leaves half a report.
+An output path that names the input layout, also through a link, is refused.
+The decks' reports go to a temporary folder that is removed on every exit, refusals included; `--keep` keeps it and prints where it is, and `--workdir DIR` puts them in a folder of your own, which is kept.
 `make cases` writes the shape files of `tests/cases/` again from `tests/cases/make_cases.py`.
 
 ## Sign-off
