@@ -17,7 +17,7 @@ PCELLS := tests/cases/pcells.txt
 # it without that to get the cores this process may use
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: all setup gds lef views pictures res res-proof cases test pytest signoff clean
+.PHONY: all setup gds lef views pictures res res-proof pvt-table cases test pytest signoff clean
 
 all: views res
 	@echo "views:"
@@ -79,6 +79,10 @@ build/res/report.csv: $(CASES) $(PCELLS) $(wildcard ebterm/res/*.py) decks/res_e
 res-proof: build/res/report.csv | $(SETUP)
 	$(PYTHON) -m ebterm.res.proof build/res/report.csv --misses tests/cases/misses.txt \
 		--kit-notes tests/cases/kitlvs_notes.txt
+
+# datasheet table of the reference and the swing over PVT, from the last signoff run
+pvt-table: | $(SETUP)
+	$(PYTHON) -m ebterm.charz.pvt build/signoff/ebterm/spec/values.csv -o doc/pvt_table.rst
 
 cases: | $(SETUP)
 	$(PYTHON) tests/cases/make_cases.py

@@ -99,6 +99,31 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - medium
      - The tx and tx2 benches print the highest and lowest common mode at the bit centres of the 32-bit run.
      - row tx_vcm_bits, met at tt and ss with the stand-in; tx2_vcm_bits and the same rows on eb_cmfb are pending (``ebterm:spec:tx2_vcm_bits``, ``plan:cell:eb_cmfb``).
+   * - R18
+     - Each lane of the link slice has three IBIAS pins, six on a reference with four outputs, so two pins share 50 uA and the eb_tx_x1 tail falls to about 0.5 mA.
+     - high
+     - eb_cmfb takes a 10 uA copy from its own transmitter across the abutment (ICM) and builds its 0.60 V reference through 60 kohm of rppd, so one reference serves two transmitters and two receivers.
+     - the eb_cmfb issue (ICM pin, tx rows with eb_cmfb) and the second lane of the link slice; pending as ``plan:cell:eb_cmfb`` and ``plan:block:link_slice``.
+   * - R19
+     - At ss and 0.45 V the first comparator has |mean| + 3 sigma of 20.4 mV over 200 samples, so eb_rx_hyst's falling trip on the same input stage lands near -25 mV.
+     - high
+     - The shared input stage targets |mean| + 3 sigma of at most 10 mV over 200 samples at each corner and common mode, and the comparator's front end is redesigned before eb_rx_hyst is drawn.
+     - the receiver front-end issue (200-sample study outside CI, rx_offset and rx_tpd timed again); rx_hyst_rise and rx_hyst_fall pending with eb_rx_hyst (``ebterm:spec:rx_hyst_rise``, ``ebterm:spec:rx_hyst_fall``).
+   * - R20
+     - At ss a crossing of one shared pair between 35% and 65% of VDD turns all four bridge switches off together, and the common mode dips to 0.47 V on every edge.
+     - medium
+     - eb_predrv drives the PMOS and NMOS switches from two pairs crossing at most 30% and at least 70% of VDD, the transmitters get separate gate pins, and the tx benches judge the common mode over whole bits.
+     - the pre-driver issue; rows predrv_cross_p, predrv_cross_n, predrv_skew, tx_vcm_edges and tx2_vcm_edges are pending (``ebterm:spec:predrv_*``, ``ebterm:spec:tx_vcm_edges``, ``ebterm:spec:tx2_vcm_edges``).
+   * - R21
+     - Three corners, tx_dc at eight runs a corner and a longer rate list take signoff to about 29 minutes on two cores, and CI to about 61 minutes.
+     - medium
+     - The rate list drops 1.5 and 2.5 Gb/s, rx_sens runs only at 20 mV, and a whole three-corner CI run on two cores resets the budget table.
+     - the two-core CI run recorded in ``doc/budgets.rst``.
+   * - R22
+     - An analog pad of about 0.26 pF on each link net moves the output pole from about 123 MHz to 50 MHz, so a loop that just meets 45 degrees on the bench has about 30 degrees on the die.
+     - medium
+     - cmfb_pm is held with no pad and with 300 fF on each output.
+     - the eb_cmfb issue; row cmfb_pm at tt, ss and ff is pending (``ebterm:spec:cmfb_pm``).
 
 Hazards named in the plan
 -------------------------
