@@ -55,16 +55,18 @@ def corner_header(corner):
         raise SpiceError(f"corner {corner.get('name')}: unknown process {process!r}")
     res = PASSIVE_SECTIONS.get(corner.get("res", "typ"))
     cap = PASSIVE_SECTIONS.get(corner.get("cap", "typ"))
-    if res is None or cap is None:
-        raise SpiceError(f"corner {corner.get('name')}: unknown res or cap corner")
+    hbt = PASSIVE_SECTIONS.get(corner.get("hbt", "typ"))
+    if res is None or cap is None or hbt is None:
+        raise SpiceError(f"corner {corner.get('name')}: unknown res, cap or hbt corner")
     for key in ("vdd", "temp"):
         if not isinstance(corner.get(key), (int, float)):
             raise SpiceError(f"corner {corner.get('name')}: no {key}")
     lines = [
-        f"* corner {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}",
+        f"* corner {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}, hbt {hbt}",
         f".lib {models}/cornerMOSlv.lib {MOS_SECTIONS[process]}",
         f".lib {models}/cornerRES.lib res_{res}",
         f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
