@@ -1,9 +1,9 @@
+import math
 import os
 import re
 import shutil
 import subprocess
 
-import numpy
 import pytest
 
 from ebterm.charz import ngspice
@@ -17,17 +17,15 @@ NO_STARTUP = os.path.join(ROOT, "tests", "faults", "bias_no_startup.patch")
 WINDOW_UA = (40.0, 60.0)
 OUTPUTS = 4
 
-# model terms of the kit's resistor library: width offset, end resistance and
-# temperature coefficients of body and ends
+# model terms of the kit's rppd: width offset, end resistance and temperature
+# coefficients of body and ends
 RESISTORS = {
     "rppd": {"delta_w": 0.012, "ends": 35.0, "tc": (170e-6, 0.4e-6), "tc_ends": (-950e-6, 0.0)},
-    "rsil": {"delta_w": 0.02, "ends": 4.5, "tc": (3100e-6, 0.3e-6), "tc_ends": (3100e-6, 0.3e-6)},
-    "rhigh": {"delta_w": -0.08, "ends": 80.0, "tc": (-2300e-6, 2.1e-6), "tc_ends": (-2300e-6, 2.1e-6)},
 }
 TNOM = 27.0
 
-# trial gate voltages of the hand calculation
-HAND_GATES_V = numpy.arange(0.30, 0.601, 0.005)
+BOLTZMANN_OVER_Q = 8.617333e-5
+PNP_TERMS = ("is", "nf", "bf", "xti", "xtb", "eg", "tnom")
 
 
 def run_bench(folder, corner, schematic=SCHEMATIC):
@@ -96,59 +94,65 @@ def resistance(name, corner):
     return body + ends
 
 
-def mos(name):
-    words, params = instance(name)
-    return f"{words[5]} w={params['w']:g}u l={params['l']:g}u ng={params['ng']:g}"
+def fingers(name):
+    return instance(name)[1]["ng"]
 
 
-def hand_current(corner, folder):
-    """Output current that solves the multiplier's branch equations.
+def pnp_model():
+    """The kit's pnpMPA model terms, at the typical HBT corner."""
+    path = os.path.join(ngspice.kit_root(), "libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib")
+    block = re.search(r"^\.model pnpMPA_mod pnp(.*?)^\.ends", open(path, errors="replace").read(), re.M | re.S)
+    assert block, "no pnpMPA_mod in the kit's sg13g2_hbt_mod.lib"
+    terms = {}
+    for key in PNP_TERMS:
+        match = re.search(rf"^\+\s*{key}\s*=\s*'?([-+\d.eE]+)", block.group(1), re.M)
+        assert match, f"no {key} in pnpMPA_mod"
+        terms[key] = float(match.group(1))
+    return terms
 
-    For each trial gate voltage VN of XN1 and XN2, the branch XP1, XN2, Rs is
-    solved with Rs as an ideal resistor, and XN1, XP2 and XP3 are read from the
-    kit's model at the bias it gives. The solution is the VN at which XP2 gives
-    exactly what XN1 and VN / Rg take, and the output is XP3's current there.
+
+def emitter_voltage(current, area_um2, temp):
+    """Emitter voltage of a pnpMPA with base and collector at VSS, from the Gummel-Poon terms."""
+    model = pnp_model()
+    kelvin, nominal = temp + 273.15, model["tnom"] + 273.15
+    thermal = BOLTZMANN_OVER_Q * kelvin
+    ratio = kelvin / nominal
+    saturation = model["is"] * area_um2 * ratio ** model["xti"] * math.exp(
+        model["eg"] / BOLTZMANN_OVER_Q * (1 / nominal - 1 / kelvin))
+    gain = model["bf"] * ratio ** model["xtb"]
+    return model["nf"] * thermal * math.log(current / (saturation * (1 + 1 / gain))), model["nf"] * thermal
+
+
+def hand_current(corner):
+    """Output current Vref / Rbias from the kit's model values.
+
+    The PTAT core sets dVbe = nf Vt ln 8 across R1 (XR1 to XR3), and the CTAT loop
+    puts XQ1's emitter voltage, at that PTAT current, across R2 (XR4 to XR11). Each
+    output has XP10's fingers of the PTAT current and XP11's share of XP4's current.
     """
-    rs = resistance("XR1", corner) + resistance("XR2", corner)
-    rg = resistance("XR3", corner)
-    print(f"Rs {rs:.1f} ohm, Rg {rg:.0f} ohm")
+    r1 = sum(resistance(f"XR{k}", corner) for k in range(1, 4))
+    r2 = sum(resistance(f"XR{k}", corner) for k in range(4, 12))
+    emitters = sum(1 for line in open(SCHEMATIC) if re.match(r"XQ\d+ VSS VSS E pnpMPA", line))
+    area_um2 = float(re.search(r"^XQ1 .* a=([\d.]+)p", open(SCHEMATIC).read(), re.M).group(1))
+    print(f"R1 {r1:.0f} ohm, R2 {r2:.0f} ohm, {emitters} emitters of {area_um2:g} um2 against one")
 
-    # one set of devices for each trial gate voltage
-    lines = ["* hand calculation operating points", "VDD vdd 0 {vdd}"]
-    for k, gate in enumerate(HAND_GATES_V):
-        lines += [f"VG{k} g{k} 0 {gate:.4f}",
-                  f"XP1_{k} p{k} p{k} vdd vdd {mos('XP1')}",
-                  f"XN2_{k} p{k} g{k} s{k} 0 {mos('XN2')}",
-                  f"RS{k} s{k} 0 {rs:.3f}",
-                  f"VA{k} g{k} a{k} 0",
-                  f"XN1_{k} a{k} a{k} 0 0 {mos('XN1')}",
-                  f"VB{k} b{k} g{k} 0",
-                  f"XP2_{k} b{k} p{k} vdd vdd {mos('XP2')}",
-                  f"VO{k} o{k} l{k} 0",
-                  f"XP3_{k} o{k} p{k} vdd vdd {mos('XP3')}",
-                  f"XL{k} l{k} l{k} 0 0 sg13_lv_nmos w=2u l=1u ng=1"]
-    lines += [".control", "op"]
-    lines += [f"print i(va{k}) i(vb{k}) i(vo{k})" for k in range(len(HAND_GATES_V))]
-    lines += [".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", str(folder), corner)
-    text = open(os.path.join(folder, "run.out")).read()
-    diode, mirror, output = (numpy.array([float(v) for v in re.findall(rf"^i\(v{tag}\d+\)\s*=\s*(\S+)", text, re.M)])
-                             for tag in "abo")
-    assert len(diode) == len(mirror) == len(output) == len(HAND_GATES_V)
+    # PTAT current, then the emitter voltage that it gives
+    _, slope = emitter_voltage(1e-6, area_um2, corner["temp"])
+    ptat = slope * math.log(emitters) / r1
+    vbe, _ = emitter_voltage(ptat, area_um2, corner["temp"])
+    ctat = vbe / r2
 
-    # XP2 must give exactly what XN1 and Rg take
-    excess = (mirror - diode - HAND_GATES_V / rg) * 1e6
-    crossings = numpy.nonzero(numpy.diff(numpy.sign(excess)))[0]
-    assert len(crossings) == 1, f"no single solution for VN between {HAND_GATES_V[0]} and {HAND_GATES_V[-1]} V"
-    k = crossings[0]
-    share = excess[k] / (excess[k] - excess[k + 1])
-    print(f"VN {HAND_GATES_V[k] + share * (HAND_GATES_V[k + 1] - HAND_GATES_V[k]):.4f} V")
-    return (output[k] + share * (output[k + 1] - output[k])) * 1e6
+    # Vref / Rbias, with Rbias the R2 that one output's share of the CTAT branch sees
+    share = fingers("XP11") / fingers("XP4")
+    vref = vbe + fingers("XP10") / fingers("XP1") / share * r2 / r1 * slope * math.log(emitters)
+    print(f"PTAT {ptat * 1e6:.3f} uA, Vbe {vbe:.4f} V, CTAT {ctat * 1e6:.3f} uA, "
+          f"Vref {vref:.4f} V over {r2 / share:.0f} ohm")
+    return fingers("XP10") / fingers("XP1") * ptat * 1e6 + share * ctat * 1e6
 
 
-def test_tt_matches_hand_calculation(bench, corners, tmp_path):
+def test_tt_matches_hand_calculation(bench, corners):
     print("hand calculation at tt")
-    hand = hand_current(corners["tt"], tmp_path)
+    hand = hand_current(corners["tt"])
     print(f"tt: bench {bench['tt']['iref_ua']} uA, hand {hand:.2f} uA")
     for value in bench["tt"]["iref_ua"]:
         assert value == pytest.approx(hand, rel=0.05)
