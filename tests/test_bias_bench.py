@@ -156,6 +156,54 @@ def test_tt_matches_hand_calculation(bench, corners):
     print(f"tt: bench {bench['tt']['iref_ua']} uA, hand {hand:.2f} uA")
     for value in bench["tt"]["iref_ua"]:
         assert value == pytest.approx(hand, rel=0.05)
+        assert not value == pytest.approx(2 * hand, rel=0.05)
+
+
+def hand_shares(corner):
+    """PTAT voltage across R1 and CTAT voltage across R2, from the model terms."""
+    r1 = sum(resistance(f"XR{k}", corner) for k in range(1, 4))
+    _, slope = emitter_voltage(1e-6, 10.0, corner["temp"])
+    ptat_v = slope * math.log(8)
+    vbe, _ = emitter_voltage(ptat_v / r1, 10.0, corner["temp"])
+    return ptat_v, vbe
+
+
+SHARES_DECK = """* bias shares: voltage across R1 and R2 after a supply ramp
+Xdut IOUT0 IOUT1 IOUT2 IOUT3 VDD VSS eb_bias_ref
+VDD VDD 0 PWL(0 0 10u {vdd})
+VSS VSS 0 0
+XL0 IOUT0 IOUT0 VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XL1 IOUT1 IOUT1 VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XL2 IOUT2 IOUT2 VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+XL3 IOUT3 IOUT3 VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+.control
+tran 2n 20u 0 2n
+let across = v(xdut.b) - v(xdut.e)
+meas tran ptat_v find across at=20u
+meas tran ctat_v find v(xdut.c) at=20u
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_shares_match_hand_calculation(corners, tmp_path, temp):
+    # each share on its own, so that a swapped PTAT and CTAT share cannot pass
+    corner = dict(corners["tt"], temp=temp)
+    figures = ngspice.run(SHARES_DECK, str(tmp_path), corner, include=[SCHEMATIC])
+    ptat_v, vbe = hand_shares(corner)
+    print(f"tt {temp} C: across R1 {figures['ptat_v'] * 1e3:.2f} mV (hand {ptat_v * 1e3:.2f}), "
+          f"across R2 {figures['ctat_v'] * 1e3:.1f} mV (hand {vbe * 1e3:.1f})")
+    assert figures["ptat_v"] == pytest.approx(ptat_v, rel=0.03)
+    assert figures["ctat_v"] == pytest.approx(vbe, rel=0.03)
+    assert not figures["ptat_v"] == pytest.approx(vbe, rel=0.03)
+
+
+def test_shares_move_apart_with_temperature(corners):
+    cold, hot = (hand_shares(dict(corners["tt"], temp=temp)) for temp in (-40, 125))
+    print(f"PTAT {cold[0] * 1e3:.2f} to {hot[0] * 1e3:.2f} mV, CTAT {cold[1] * 1e3:.1f} to {hot[1] * 1e3:.1f} mV")
+    assert hot[0] > cold[0] * 1.5
+    assert hot[1] < cold[1] - 0.2
 
 
 def test_without_startup_the_core_stays_off(corners, tmp_path):
