@@ -25,13 +25,10 @@ meas tran out2 find i(vm2) at=20u
 meas tran out3 find i(vm3) at=20u
 meas tran supply find i(vdd) at=20u
 
-* find the last time any output was outside 40 uA to 60 uA, counted from the end of the ramp
+* find the last time any output was outside 40 uA to 60 uA, counted from the start of the ramp
 let outside = i(vm0) lt 40u or i(vm0) gt 60u or i(vm1) lt 40u or i(vm1) gt 60u or i(vm2) lt 40u or i(vm2) gt 60u or i(vm3) lt 40u or i(vm3) gt 60u
-let settled_us = 1e6 * vecmax(time * outside) - 10
-if settled_us lt 0
-  let settled_us = 0
-end
-print settled_us
+let start_us = 1e6 * vecmax(time * outside)
+print start_us
 
 * print the figures
 let iref_ua = 1e6 * out0

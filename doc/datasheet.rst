@@ -1,7 +1,8 @@
 Datasheet
 =========
 
-All figures are from the IHP SG13G2 kit's models at the library's two corners.
+All figures are from the IHP SG13G2 kit's models at the library's three corners.
+Supply current and energy are stated at tt and ss only, and the reference and the transmitter's swing are also held over temperature and supply at each process corner.
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +22,11 @@ All figures are from the IHP SG13G2 kit's models at the library's two corners.
      - 1.08 V
      - 125 C
      - worst case (wcs)
+   * - ff
+     - fast
+     - 1.32 V
+     - -40 C
+     - best case (bcs)
 
 eb_rterm_s
 ----------
@@ -95,10 +101,15 @@ eb_bias_ref is the bias current reference of the library.
 It gives four 50 uA outputs, each sourcing current from VDD into the IBIAS input of a block, where a diode-connected NMOS turns it into that block's own gate voltage.
 It runs from VDD alone and needs no external reference.
 
-The core is a beta multiplier whose resistor is rppd in series with rsil, with a Vgs/R branch (rhigh) across its diode-connected NMOS.
-A multiplier on rppd alone goes as one over mobility times R squared, so its current rises by about a fifth from tt to ss.
-The rsil part rises steeply with temperature and takes that rise out, and the Vgs/R branch makes the zero-current state stable, so a start-up device is needed and can be checked.
-The start-up NMOS conducts from VDD into the diode node only while the core is off, and carries 3.5 nA at tt once the core runs, which is included in the supply current below.
+The core is a current-mode bandgap, so each output is a reference voltage over an rppd resistance, I = Vref / Rbias.
+The transmitter's swing is its tail current times the rppd termination, so the sheet resistance cancels in the swing and only the spread of Vref remains.
+A PTAT loop forces the emitters of one pnpMPA and of eight in parallel (2 um by 5 um each) to the same voltage, which puts ln 8 times the thermal voltage (about 54 mV at 25 C) across R1, three rppd units in series, and gives about 2 uA.
+A second loop copies the single emitter's voltage (about 0.72 V at tt) across R2, eight rppd units, and gives about 10 uA.
+Each output sums 11 fingers of the PTAT mirror and 13 fingers of the CTAT mirror, which is 1.33 V over 27.4 kohm at tt.
+Both loops use NMOS-input amplifiers, because at ss, -40 C and 1.08 V the emitter sits at 0.82 V and leaves about 0.26 V for the PMOS above it.
+The CTAT share has a loop of its own instead of R2 across each emitter as in the usual current-mode form, because with R2 across the emitters both amplifier inputs are equal while the pnpMPAs are still off, and a 10 us ramp left that form at about 6 uA.
+The start-up pulls the PTAT gate line low through a small NMOS until the core's own current, copied into a second NMOS, outweighs a weak PMOS pull-up.
+The pnpMPAs are typical at every corner, because the library's corners name no HBT corner.
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +118,19 @@ The start-up NMOS conducts from VDD into the diode node only while the core is o
      - layer
      - use
    * - IOUT0 to IOUT3
-     - Metal2
+     - Metal3, at the right edge
      - 50 uA outputs, each into one block's IBIAS
    * - VDD
-     - Metal1 rails
+     - Metal1 rail stubs at both edges, Metal5 straps
      - supply
    * - VSS
-     - Metal1 rails
+     - Metal1 rail stubs at both edges, Metal5 straps
      - ground and substrate tie
 
-The cell is two template heights tall, 36.00 um by 15.12 um (544.3 um\ :sup:`2` inside its boundary, 561.09 um\ :sup:`2` with the half rails, as signoff measures it).
-The PMOS mirror sits across the lower VDD rail in an ntap1 ring, with a dummy at each end, and every mirror device has the same orientation, so the six devices come out of extraction with identical w, l, as, ad, ps and pd.
+The cell is four template heights tall, 87.36 um by 30.24 um (2642 um\ :sup:`2` inside its boundary, 2682 um\ :sup:`2` as signoff measures it), against 561 um\ :sup:`2` for the beta-multiplier reference it replaces.
+The nine pnpMPAs form a 3 by 3 array with the single unit in the middle, and the eleven rppd units lie side by side in one stack.
+The 96 output fingers of 4 um take most of the area, because the 44 um and 52 um output devices only share a 4 um finger.
+Like eb_tx_x1, the cell keeps Metal1 rail stubs at its edges and brings VDD and VSS up to Metal5.
 
 .. list-table::
    :header-rows: 1
@@ -127,45 +140,60 @@ The PMOS mirror sits across the lower VDD rail in an ntap1 ring, with a dummy at
      - limit
      - tt
      - ss
+     - ff
    * - bias_iref
      - output current, IOUT0 to IOUT3
      - 40 to 60 uA
-     - 49.36, 49.36, 49.31, 49.28 uA
-     - 49.89, 49.89, 49.84, 49.82 uA
-   * - (none)
-     - spread between the four outputs
-     - none
-     - 0.08 uA (0.17%)
-     - 0.07 uA (0.14%)
+     - 49.31, 49.29, 49.27, 49.26 uA
+     - 44.35, 44.33, 44.32, 44.32 uA
+     - 55.49, 55.47, 55.45, 55.44 uA
    * - bias_start
      - every output inside 40 to 60 uA 10 us after a 1 us and a 1 ms ramp
+     - 1
      - 1
      - 1
      - 1
    * - (none)
      - time from the start of the 1 us ramp to the last exit from the window
      - none
-     - 0.80 us
+     - 0.64 us
+     - 0.78 us
      - 0.84 us
    * - (none)
      - the same for the 1 ms ramp
      - none
-     - 802 us
-     - 837 us
+     - 620 us
+     - 740 us
+     - 729 us
    * - (none)
      - supply current, four outputs loaded
      - none
-     - 297.1 uA
-     - 303.4 uA
+     - 219.0 uA
+     - 197.2 uA
+     - 246.7 uA
 
 These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/bias.sp``, read from ``build/signoff/ebterm/spec/bias/``).
-The outputs settle inside the window before each ramp ends, so the time to start is set by the supply and not by the core.
-The schematic reads 52.16 uA at tt and 52.05 uA at ss (``pytest tests/test_bias_bench.py -s``), about 5.5% above the extracted netlist, because contact and wiring resistance add to the multiplier resistor, and the rppd length was chosen to centre the extracted netlist.
-The same test compares the tt value with the multiplier's branch equations solved with each device's current from the kit model and the resistors from ``cornerRES.lib``, and agrees within 0.1%.
+The supply current is 78 uA lower at tt than the beta multiplier's 297 uA, since the bandgap core itself draws about 22 uA.
 
-Note that both corners are centred by cancellation: temperature alone raises the current and the slow process with worst-case resistors and 1.08 V lowers it.
-On the schematic the output reads 67.7 uA at tt and 125 C, 39.5 uA at ss and 25 C, and the core does not start at ss, 1.08 V and -40 C, so the cell holds its window at the library's two corners only.
-At tt it reads 47.5 uA at 1.08 V and 56.4 uA at 1.32 V.
+Over process, temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rows bias_pvt_iref and bias_pvt_start read every output 10 us after the end of a 10 us supply ramp (``benches/bias_pvt.sp``), at -40 C and 125 C by 1.08 V and 1.32 V at each process corner.
+Row tx_vod_pvt runs the transmitter's tx_dc bench at the same points, with IBIAS from the extracted eb_bias_ref.
+The table below is written by ``make pvt-table`` from the values of ``signoff run signoff/ebterm.toml`` on the extracted netlists.
+
+.. include:: pvt_table.rst
+
+The outputs stay within 44.3 uA to 56.1 uA, so the reference keeps about 4 uA of margin to its window on each side, and \|Vod\| within 92.8 mV to 108.9 mV against 64 mV to 157 mV with the beta multiplier.
+The slowest start is at ff, -40 C and 1.08 V, where every output is inside its window 9.16 us after the ramp starts (VDD at 0.99 V), before the ramp ends (``signoff sim signoff/ebterm.toml bias_pvt --corner ff --at temp=-40,125 --at vdd=1.08,1.32``, figure start_us).
+The supply current over the grid runs from 197 uA (ss) to 250 uA (ff, 125 C, 1.32 V).
+
+On the schematic the outputs read 49.06 uA at tt, 44.22 uA at ss and 55.16 uA at ff, and from 48.81 uA to 50.04 uA at sf and fs over the same temperatures and supplies (resistors typical there).
+``pytest tests/test_bias_bench.py -s`` compares the tt output with Vref / Rbias from the kit's pnpMPA and rppd model terms (48.54 uA by hand against 49.06 uA), and the voltage across R1 and across R2 each with its own hand value at -40 C and 125 C (42.72 mV against 42.41 mV and 820.3 mV against 820.8 mV at -40 C, 73.47 mV against 72.42 mV and 556.1 mV against 552.9 mV at 125 C), so a factor of 2 or a swapped PTAT and CTAT share fails.
+
+Note that the start-up only matters on fast ramps.
+Without it the core stays off after 1 us and 10 us ramps at 25 C and -40 C, but starts from leakage within a 1 ms ramp at 25 C and within a 10 us ramp at 125 C.
+The no-start-up patch (``tests/faults/bias_no_startup.patch``) therefore reads start_ok 0 at tt through the 1 us ramp of the bias bench.
 
 eb_tx_x1
 --------
@@ -213,53 +241,64 @@ The two halves of the bridge are drawn as mirror images about the cell's centre 
      - limit
      - tt
      - ss
+     - ff
    * - tx_vod
      - \|Vod\| into 100 ohm, each polarity
      - 80 to 130 mV
-     - 100.49 mV
-     - 107.74 mV
+     - 100.06 mV
+     - 95.39 mV
+     - 107.76 mV
    * - tx_vcm
      - Vcm at ground shifts of -10, 0 and +10 mV
      - 550 to 650 mV
-     - 602.56, 602.57, 602.58 mV
-     - 602.51, 602.52, 602.53 mV
+     - 602.55, 602.56, 602.57 mV
+     - 602.25, 602.26, 602.27 mV
+     - 602.94, 602.95, 602.96 mV
    * - tx_vcmb
      - VCMB that the loop settles at
      - 150 to 1000 mV
-     - 354.5 mV
-     - 355.8 mV
+     - 354.1 mV
+     - 343.4 mV
+     - 347.4 mV
    * - (none)
      - VCMB at ground shifts of -10 and +10 mV
      - none
-     - 344.2, 364.8 mV
-     - 345.6, 365.9 mV
+     - 343.9, 364.4 mV
+     - 333.2, 353.6 mV
+     - 337.0, 357.7 mV
    * - tx_idd
      - supply current
      - at most 1300 uA
-     - 1064.7 uA
-     - 1041.5 uA
+     - 1060.2 uA
+     - 921.9 uA
+     - not stated
    * - tx_vcm_bits
      - highest and lowest Vcm at the bit centres, 1 Gb/s
      - 550 to 650 mV
      - 597.4 to 609.6 mV
-     - 594.9 to 617.8 mV
+     - 595.7 to 617.0 mV
+     - 599.2 to 606.5 mV
    * - tx_tpd
      - DP/DN crossing to OUTP/OUTN crossing, worst edge
      - at most 200 ps
-     - 31.5 ps
-     - 30.3 ps
+     - 31.6 ps
+     - 34.0 ps
+     - 25.9 ps
    * - tx_rate
      - highest rate of the list with the eye open by half the swing
      - at least 1.0 Gb/s
      - 3 Gb/s
      - 3 Gb/s
+     - 3 Gb/s
    * - tx_epb
      - supply energy per bit at 1 Gb/s
      - at most 1.6 pJ/b
-     - 1.273 pJ/b
-     - 1.116 pJ/b
+     - 1.268 pJ/b
+     - 0.988 pJ/b
+     - not stated
 
 These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/tx_dc.sp`` and ``benches/tx.sp``, read from ``build/signoff/ebterm/spec/``), with IBIAS from the extracted eb_bias_ref.
+The swing follows the reference's output (44.3 uA at ss, 55.5 uA at ff), and over temperature and supply it stays within 92.8 mV to 108.9 mV (row tx_vod_pvt, in the reference's section above).
 3 Gb/s is the top of the bench's fixed list, so the real limit lies above it.
 The common mode moves by only 20 uV over the 20 mV of ground shift, because the ideal stand-in has a gain of 1000; eb_cmfb will have to reach that on its own.
 During each edge all four switches are briefly near off and the common mode dips to about 0.47 V on the schematic, but it is back within 597 mV to 618 mV at every bit centre.
@@ -313,32 +352,32 @@ The mirror device on the output side is 8% wider than the one on the diode side 
      - smallest \|Vid\| of the list (40, 30, 20, 15, 10, 5 mV) with every bit right at 1 Gb/s, vcm 0.45, 0.60, 0.75 V
      - at most 20 mV
      - 10, 10, 10 mV
-     - 15, 15, 10 mV
+     - 15, 15, 15 mV
    * - rx_offset
      - offset, mean and sigma of 30 mismatch samples at vcm 0.45 V
      - mean +/- 3 sigma within +/-20 mV
-     - +0.78, 4.74 mV (-13.45 to +15.01)
-     - -3.50, 5.26 mV (-19.28 to +12.29)
+     - +0.77, 4.76 mV (-13.52 to +15.05)
+     - -3.04, 5.43 mV (-19.33 to +13.26)
    * - rx_offset
      - the same at vcm 0.60 V
      - mean +/- 3 sigma within +/-20 mV
-     - +0.76, 4.55 mV (-12.90 to +14.42)
-     - -2.26, 4.89 mV (-16.93 to +12.40)
+     - +0.75, 4.57 mV (-12.95 to +14.45)
+     - -2.23, 5.08 mV (-17.48 to +13.01)
    * - rx_offset
      - the same at vcm 0.75 V
      - mean +/- 3 sigma within +/-20 mV
-     - +0.77, 4.51 mV (-12.74 to +14.29)
-     - -1.92, 4.84 mV (-16.43 to +12.60)
+     - +0.76, 4.52 mV (-12.80 to +14.32)
+     - -1.98, 5.02 mV (-17.04 to +13.08)
    * - rx_idd
      - supply current
      - at most 200 uA
-     - 180.2 uA
-     - 162.2 uA
+     - 178.9 uA
+     - 151.4 uA
    * - rx_tpd
      - input crossing to Y at 50% of VDD, \|Vid\| = 100 mV, worst edge, 5 fF on Y
      - at most 300 ps
-     - 248.0 ps
-     - 292.1 ps
+     - 249.0 ps
+     - 306.4 ps, over the limit (pending)
    * - rx_rate
      - highest rate of the list with every bit right at \|Vid\| = 100 mV
      - at least 1.0 Gb/s
@@ -347,16 +386,17 @@ The mirror device on the output side is 8% wider than the one on the diode side 
    * - rx_epb
      - supply energy per bit at 1 Gb/s
      - at most 0.3 pJ/b
-     - 0.216 pJ/b
-     - 0.175 pJ/b
+     - 0.215 pJ/b
+     - 0.163 pJ/b
 
 These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/rx.sp``, ``benches/rx_sens.sp`` and ``benches/rx_dc.sp``, read from ``build/signoff/ebterm/spec/``), with IBIAS from the extracted eb_bias_ref and the inputs driven from a 100 ohm source through eb_rterm_s.
 The offsets are read from each sample's run of the rx_dc bench (seeds 1 to 30), and the sigma is the sample standard deviation.
 The supply current counts the receiver's own supply only, not the 50 uA that it sinks from eb_bias_ref.
 
-Two rows have little margin, and you should not expect them to survive a change of the cell without a new run.
-The delay at ss is 7.9 ps inside its limit, and the offset at ss and 0.45 V lies 0.7 mV inside it.
-The offset's mean at ss comes from the circuit (-2.9 mV with no mismatch), and 200 samples of the extracted cell give a mean of -2.39 mV and a sigma of 5.41 mV there, so the expected mean minus three sigma is about -18.6 mV and thirty samples scatter by about 2 mV around it.
+With the bandgap reference the receiver's IBIAS is 44.3 uA at ss instead of 49.9 uA, and its delay there has grown to 306.4 ps, past the 300 ps limit; row rx_tpd is pending until the receiver's front end is redesigned.
+At ff the receiver reads 10 mV of sensitivity at every common mode, 210.9 ps of delay and 3 Gb/s.
+The offset at ss and 0.45 V lies 0.7 mV inside its limit.
+The offset's mean at ss comes from the circuit (-2.9 mV with no mismatch), and 200 samples of the extracted cell, biased from the beta-multiplier reference, gave a mean of -2.39 mV and a sigma of 5.41 mV there, so the expected mean minus three sigma is about -18.6 mV and thirty samples scatter by about 2 mV around it.
 The second-stage pair contributes most of the sigma (5.6 mV alone), and widening it costs more delay than the ss limit leaves.
 
 ``pytest tests/test_rx_bench.py -s`` compares the schematic with what the circuit must do: a copy whose INP device is 20% wider (the deliberate test bug ``tests/faults/rx_unbalanced.patch``) reads -14.06 mV at tt where the cell reads +1.35 mV, so a swapped sense would be caught, and the energy per bit equals the supply current times VDD over 1 ns.
@@ -390,25 +430,26 @@ An energy is printed only when every bit is right.
    * - (none)
      - latency from the first data edge to Y
      - none
-     - 397.5 ps
-     - 487.5 ps
+     - 398.8 ps
+     - 511.2 ps
    * - link_epb
      - energy per bit at 1 Gb/s
      - at most 2.0 pJ/b
-     - 1.788 pJ/b
-     - 1.551 pJ/b
+     - 1.733 pJ/b
+     - 1.354 pJ/b
    * - (none)
      - drivers, transmitter, receiver, bias share (two of four outputs)
      - none
-     - 0.119, 1.273, 0.216, 0.179 pJ/b
-     - 0.094, 1.116, 0.175, 0.166 pJ/b
+     - 0.119, 1.268, 0.215, 0.132 pJ/b
+     - 0.094, 0.988, 0.164, 0.107 pJ/b
    * - link_epb_max_rate
      - energy per bit at the highest rate of the list with no wrong bit (3 Gb/s at both corners), stretch goal
      - at most 0.8 pJ/b
-     - 0.676 pJ/b
-     - 0.579 pJ/b
+     - 0.658 pJ/b
+     - 0.513 pJ/b
 
 These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlists of all four cells (``benches/link.sp`` with its post step, read from ``build/signoff/ebterm/spec/link/``).
-The transmitter takes 71% of the energy at 1 Gb/s, as the plan's 1.2 pJ/b floor for a 1 mA tail leads you to expect.
+The transmitter takes 73% of the energy at 1 Gb/s, as the plan's 1.2 pJ/b floor for a 1 mA tail leads you to expect.
+At ff the link also sends every bit (latency 327.0 ps), and draws 2.237 pJ/b at 1 Gb/s, a figure that the specification does not state at ff.
 3 Gb/s is the top of the fixed list, so the link may run faster.
 ``pytest tests/test_link_bench.py -s`` runs the link and each cell's own bench on the schematics at tt and checks that the link's energy per bit equals the cells' own supply currents times VDD over the bit time within 5% (1.887 pJ/b against 1.891 pJ/b by hand).

@@ -80,4 +80,5 @@ A block whose fingers are longer than a template row is tall, such as eb_tx_x1 w
 It keeps the rails as 1.3 um stubs at its left and right edges on every rail line, where they meet the rails of its neighbours, and full rails on its bottom and top edges.
 Its PMOS rows then share one NWell region instead of a band on each VDD rail.
 Such a block must bring VDD and VSS up to Metal5 straps, one on each rail line, joined on Metal4, because the stubs carry no current across it.
+eb_bias_ref is drawn the same way, because its pnpMPA array and its rings of output fingers do not fit between the rails.
 The helpers for these blocks (MOS rows from the kit PCells, gate bars, tap rings with strips between rows, via stacks to Metal5 and ``block_frame``) are in ``ebterm/layout/devices.py``.

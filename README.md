@@ -12,7 +12,7 @@ The GDS is built, never committed; LEF, Verilog, SPICE schematics and (once ther
 | cell | class | function | pins | state |
 |---|---|---|---|---|
 | eb_rterm_s | block | 100 ohm differential termination, two straight rppd halves with centre tap | P, N, CT, VDD, VSS | drawn, signed off item by item |
-| eb_bias_ref | block | bias current reference with start-up, four 50 uA outputs | IOUT0 to IOUT3, VDD, VSS | drawn, signed off item by item |
+| eb_bias_ref | block | current-mode bandgap reference, I = Vref / Rbias in rppd, with start-up, four 50 uA outputs | IOUT0 to IOUT3, VDD, VSS | drawn, signed off item by item |
 | eb_tx_x1 | block | H-bridge current-steering driver, 1 mA, with common-mode sense resistors | DP, DN, OUTP, OUTN, IBIAS, VCMB, CMS, VDD, VSS | drawn, signed off item by item; its benches close the common-mode loop with a clamped ideal stand-in until eb_cmfb is drawn |
 | eb_rx_cmp | block | continuous-time comparator, differential in, CMOS out | INP, INN, Y, IBIAS, VDD, VSS | drawn, signed off item by item |
 
