@@ -38,7 +38,7 @@ print settled_fast_us
 * ramp in 1 ms, with a step bound that suits a millisecond
 alterparam tramp=1m
 reset
-tran 10n 1.01m 0 10n
+tran 100n 1.01m 0 100n
 meas tran slow0 find i(vm0) at=1.01m
 meas tran slow1 find i(vm1) at=1.01m
 meas tran slow2 find i(vm2) at=1.01m
