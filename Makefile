@@ -17,7 +17,7 @@ PCELLS := tests/cases/pcells.txt
 # it without that to get the cores this process may use
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
-.PHONY: all setup gds lef views pictures res res-proof pvt-table cases test pytest signoff clean
+.PHONY: all setup gds lef views pictures res res-proof pvt-table rx-mismatch cases test pytest signoff clean
 
 all: views res
 	@echo "views:"
@@ -83,6 +83,11 @@ res-proof: build/res/report.csv | $(SETUP)
 # datasheet table of the reference and the swing over PVT, from the last signoff run
 pvt-table: | $(SETUP)
 	$(PYTHON) -m ebterm.charz.pvt build/signoff/ebterm/spec/values.csv -o doc/pvt_table.rst
+
+# receiver offset over 200 mismatch samples at tt and ss, outside CI
+rx-mismatch: views | $(SETUP)
+	signoff extract signoff/ebterm.toml eb_rx_cmp eb_rterm_s eb_bias_ref
+	$(PYTHON) -m ebterm.charz.mismatch --netlists build/extracted -j $(JOBS) -o doc/rx_mismatch.rst
 
 cases: | $(SETUP)
 	$(PYTHON) tests/cases/make_cases.py

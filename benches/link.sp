@@ -1,28 +1,33 @@
 * link: eb_tx_x1 through eb_rterm_s to eb_rx_cmp, sg13g2_inv_2 and sg13g2_inv_8 kit inverters standing in for eb_predrv, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
 
 * bit times, one 32-bit pattern at each rate in turn
+* Rates 1, 2, 3, 4, 5 and 6 Gb/s; 0.5 Gb/s runs only when 1 Gb/s fails.
 .param lead = 1n
 .param ui1 = 1n
-.param ui2 = {1n / 1.5}
-.param ui3 = 0.5n
-.param ui4 = 0.4n
-.param ui5 = {1n / 3}
+.param ui2 = 0.5n
+.param ui3 = {1n / 3}
+.param ui4 = 0.25n
+.param ui5 = 0.2n
+.param ui6 = {1n / 6}
 .param start1 = {lead}
 .param start2 = {start1 + 32 * ui1}
 .param start3 = {start2 + 32 * ui2}
 .param start4 = {start3 + 32 * ui3}
 .param start5 = {start4 + 32 * ui4}
-.param finish = {start5 + 32 * ui5}
+.param start6 = {start5 + 32 * ui5}
+.param finish = {start6 + 32 * ui6}
 .csparam ui1 = {ui1}
 .csparam ui2 = {ui2}
 .csparam ui3 = {ui3}
 .csparam ui4 = {ui4}
 .csparam ui5 = {ui5}
+.csparam ui6 = {ui6}
 .csparam start1 = {start1}
 .csparam start2 = {start2}
 .csparam start3 = {start3}
 .csparam start4 = {start4}
 .csparam start5 = {start5}
+.csparam start6 = {start6}
 .csparam finish = {finish}
 
 * transmitter into the termination at the receiver input
@@ -53,7 +58,8 @@ VDDBIAS VDDBIAS 0 {vdd}
 
 * pattern position in bits, then the data with ramps of 0.05 bit
 * Runs of one to four equal bits: 1 0 11 00 111 000 1111 0000 1 00 1 000 11 0 1 0
-BPOS POS 0 V = pwl(time, 0,0, {start1},0, {start2},32, {start3},64, {start4},96, {start5},128, {finish},160)
+BPOS POS 0 V = pwl(time, 0,0, {start1},0, {start2},32, {start3},64, {start4},96, {start5},128, {start6},160,
++ {finish},192)
 BDATA DATA 0 V = {vdd} * pwl(v(POS) - 32 * floor(v(POS) / 32),
 + 0,0, 0.05,1, 1,1, 1.05,0, 2,0, 2.05,1, 4,1, 4.05,0, 6,0, 6.05,1, 9,1, 9.05,0,
 + 12,0, 12.05,1, 16,1, 16.05,0, 20,0, 20.05,1, 21,1, 21.05,0, 23,0, 23.05,1,
@@ -67,10 +73,10 @@ XDRVN1 DNB DATAB VDDDRV VSS sg13g2_inv_2
 XDRVN2 DN DNB VDDDRV VSS sg13g2_inv_8
 
 .control
-* run 1 Gb/s to 3 Gb/s after the lead-in
+* run 1 Gb/s to 6 Gb/s after the lead-in
 * Each run goes on for four bits after its last pattern, because the bit checker
 * takes an answer of Y up to four bits after the first edge.
-let stop = finish + 4 * ui5
+let stop = finish + 4 * ui6
 tran 10p $&stop 0 10p
 linearize v(VDD) v(Y) VDDDRV#branch VDDTX#branch VDDRX#branch VDDBIAS#branch
 set wr_singlescale
@@ -82,20 +88,22 @@ let supply = v(VDD)[0]
 * energy of each block over one pattern at each rate
 * Only half of the bias reference is charged to the link, because two of its four outputs feed it.
 echo "rate_gbps start_s period_s drv_pj tx_pj rx_pj bias_pj wave" > link.segments
-let starts = vector(5)
-let uis = vector(5)
+let starts = vector(6)
+let uis = vector(6)
 let starts[0] = start1
 let starts[1] = start2
 let starts[2] = start3
 let starts[3] = start4
 let starts[4] = start5
+let starts[5] = start6
 let uis[0] = ui1
 let uis[1] = ui2
 let uis[2] = ui3
 let uis[3] = ui4
 let uis[4] = ui5
+let uis[5] = ui6
 let segment = 0
-while segment lt 5
+while segment lt 6
   let first = floor(starts[segment] / step + 0.5)
   let last = first + floor(32 * uis[segment] / step + 0.5) - 1
   let scale = 1e12 * supply * uis[segment]

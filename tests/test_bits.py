@@ -323,3 +323,121 @@ def test_post_runs_as_signoff_starts_it(tmp_path):
     print(done.stdout)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["bits_checked"] == 32
+
+
+# receiver rate reading
+
+RX_RATES = [0.5, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+RX_LATENCY = 0.28e-9
+
+
+def rx_folder(folder, broken=(), latency=RX_LATENCY, order=1, column="v(Y)"):
+    """A run folder as the rx bench leaves it: one waveform and a rate table."""
+    rows, start = [], 16e-9
+    for rate in RX_RATES:
+        rows.append((rate, start, 1e-9 / rate))
+        start += 32e-9 / rate
+    stop = start + 2e-9
+    time = numpy.arange(0.0, stop, STEP)
+    y = numpy.zeros_like(time)
+    for rate, begin, period in rows:
+        levels = flip(PATTERN, 9) if rate in broken else PATTERN
+        _, part = waveform(levels, period=period, start=begin, latency=latency, stop=stop)
+        keep = (time >= begin + latency) & (time < begin + 32 * period + latency)
+        y[keep] = part[keep]
+    with open(folder / "rx.data", "w") as handle:
+        handle.write(f" time              {column}             \n")
+        for point, value in zip(time, y):
+            handle.write(f" {point:.10e}  {value:.10e} \n")
+    lines = [" ".join(bits.RATE_COLUMNS)] + [f"{rate:g} {begin:.9g} {period:.9g} rx.data"
+                                             for rate, begin, period in rows[::order]]
+    (folder / "rx.segments").write_text("\n".join(lines) + "\n")
+
+
+def read_rx(folder):
+    return bits.main(["--pattern", PATTERN, "--folder", str(folder), "--vdd", str(VDD),
+                      "--segments", "rx.segments", "--rates-only"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rx_rate_is_the_highest_before_the_first_failure(tmp_path, capsys, order):
+    rx_folder(tmp_path, broken=(4.0, 6.0), order=order)
+    assert read_rx(tmp_path) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert figures(printed) == {"rate_gbps": 3.0}
+    assert "top of the bench's rate list" not in printed
+
+
+def test_rx_rate_at_the_top_of_the_list_is_noted(tmp_path, capsys):
+    rx_folder(tmp_path)
+    assert read_rx(tmp_path) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert figures(printed)["rate_gbps"] == 6.0
+    assert "6 Gb/s is the top of the bench's rate list" in printed
+
+
+def test_rx_latency_of_more_than_a_bit_passes(tmp_path, capsys):
+    """A delay near or past one bit at 6 Gb/s is latency, not a wrong bit."""
+    rx_folder(tmp_path, latency=0.3e-9)
+    assert read_rx(tmp_path) == 0
+    printed = capsys.readouterr().out
+    assert figures(printed)["rate_gbps"] == 6.0
+
+
+def test_rx_wrong_bit_just_past_the_latency_limit_counts():
+    """The first bit sampled after the four-bit latency window is still compared."""
+    period = 1e-9 / 6
+    index = bits.MAX_LATENCY_BITS
+    result = count(*waveform(flip(PATTERN, index), period=period, latency=RX_LATENCY), period=period)
+    print(f"bit {index} flipped at 6 Gb/s: {result.bit_errors} wrong, latency {result.latency * 1e12:.1f} ps")
+    assert result.bit_errors == 1
+
+
+@pytest.mark.parametrize("extra, clean", [(-0.1, True), (0.02, False)])
+def test_rx_answer_at_the_latency_limit(extra, clean):
+    """Y crosses in mid ramp, a twentieth of a bit after its step."""
+    period = 1e-9 / 6
+    latency = (bits.MAX_LATENCY_BITS - 0.05 + extra) * period
+    result = count(*waveform(PATTERN, period=period, latency=latency, stop=START + 40 * period), period=period)
+    print(f"answer {extra:+} bit from the limit: {result.bit_errors} wrong, latency {result.latency}")
+    assert (result.bit_errors == 0) == clean
+    assert (result.latency is not None) == clean
+
+
+def test_rx_answer_past_the_latency_limit_fails_the_rate(tmp_path, capsys):
+    rx_folder(tmp_path, latency=(bits.MAX_LATENCY_BITS + 0.1) / 6e9)
+    assert read_rx(tmp_path) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert figures(printed)["rate_gbps"] < 6.0
+
+
+def test_rx_run_without_y_fails(tmp_path, capsys):
+    rx_folder(tmp_path, column="v(Z)")
+    assert read_rx(tmp_path) == 1
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert "no column v(y)" in captured.err
+    assert "rate_gbps" not in captured.out
+
+
+def test_rx_run_without_its_wave_fails(tmp_path, capsys):
+    rx_folder(tmp_path)
+    (tmp_path / "rx.data").unlink()
+    assert read_rx(tmp_path) == 1
+    assert "rate_gbps" not in capsys.readouterr().out
+
+
+def test_rx_run_with_a_link_table_fails(tmp_path, capsys):
+    run_folder(tmp_path)
+    (tmp_path / "link.segments").rename(tmp_path / "rx.segments")
+    assert read_rx(tmp_path) == 1
+    assert "first line must be" in capsys.readouterr().err
+
+
+def test_rx_run_with_no_clean_rate_prints_zero(tmp_path, capsys):
+    rx_folder(tmp_path, broken=tuple(RX_RATES))
+    assert read_rx(tmp_path) == 0
+    assert figures(capsys.readouterr().out) == {"rate_gbps": 0.0}

@@ -3,9 +3,10 @@ import os
 import shutil
 import subprocess
 
+import numpy
 import pytest
 
-from ebterm.charz import ngspice
+from ebterm.charz import bits, ngspice
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 LIMITS = os.path.join(ROOT, "signoff", "ebterm.limits.toml")
@@ -101,12 +102,54 @@ def test_wider_inp_device_reads_negative_offset(corners, tmp_path):
     assert shift > -50.0
 
 
-def test_energy_per_bit_matches_supply_current(corners, tmp_path):
-    corner = corners["tt"]
+@pytest.fixture(scope="module")
+def rx_tt(corners, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rx")
     print("rx bench on the schematic at tt")
-    figures = run(bench("rx"), tmp_path / "rx", corner)
-    print(f"tt: idd_ua {figures['idd_ua']:.2f}, epb_pj {figures['epb_pj']:.4f}, "
-          f"tpd_ps {figures['tpd_ps']:.1f}, rate_gbps {figures['rate_gbps']:g}")
+    figures = run(bench("rx"), folder, corners["tt"])
+    return folder, figures
+
+
+def test_delay_matches_the_written_waveform(corners, rx_tt):
+    folder, figures = rx_tt
+    corner = corners["tt"]
+    segments = bits.read_segments(os.path.join(folder, "rx.segments"), bits.RATE_COLUMNS)
+    row = next(row for row in segments if row["rate_gbps"] == pytest.approx(RATE_GBPS))
+    time, y = bits.read_wave(os.path.join(folder, row["wave"]))
+
+    # Each source edge ramps over a twentieth of a bit, so the input crosses zero
+    # a fortieth of a bit after the edge; the 50 ohm sides add a few ps of RC.
+    period = row["period_s"]
+    delays = []
+    for k in range(1, len(PATTERN)):
+        if PATTERN[k] == PATTERN[k - 1]:
+            continue
+        crossing = row["start_s"] + (k + 0.025) * period
+        answer = bits.first_crossing(time, y, corner["vdd"] / 2, crossing, crossing + period, PATTERN[k] == "1")
+        assert answer is not None, f"Y does not answer the edge of bit {k} within a bit"
+        delays.append(answer - crossing)
+    hand_ps = 1e12 * max(delays)
+    print(f"tt: tpd_ps {figures['tpd_ps']:.1f}, hand {hand_ps:.1f} from {len(delays)} edges "
+          f"(mean {1e12 * numpy.mean(delays):.1f} ps)")
+    assert len(delays) == 15
+    assert figures["tpd_ps"] == pytest.approx(hand_ps, abs=10.0)
+
+
+def test_rate_is_read_by_the_bit_checker(corners, rx_tt):
+    folder, _ = rx_tt
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(corners["tt"]["vdd"]))
+    done = subprocess.run(["python3", "-m", "ebterm.charz.bits", "--pattern", PATTERN, "--segments", "rx.segments",
+                           "--rates-only"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    rate = ngspice.parse_figures(done.stdout)["rate_gbps"]
+    assert rate >= 1.0
+
+
+def test_energy_per_bit_matches_supply_current(corners, rx_tt, tmp_path):
+    corner = corners["tt"]
+    _, figures = rx_tt
+    print(f"tt: idd_ua {figures['idd_ua']:.2f}, epb_pj {figures['epb_pj']:.4f}, tpd_ps {figures['tpd_ps']:.1f}")
 
     # energy per bit is the mean supply current times VDD over the bit rate
     hand_pj = figures["idd_ua"] * 1e-6 * corner["vdd"] / (RATE_GBPS * 1e9) * 1e12

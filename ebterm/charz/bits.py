@@ -9,6 +9,7 @@ import sys
 import numpy
 
 SEGMENT_COLUMNS = ["rate_gbps", "start_s", "period_s", "drv_pj", "tx_pj", "rx_pj", "bias_pj", "wave"]
+RATE_COLUMNS = ["rate_gbps", "start_s", "period_s", "wave"]
 SHARES = ["drv_pj", "tx_pj", "rx_pj", "bias_pj"]
 
 # Y must respond to the first edge within the longest run of the pattern
@@ -147,21 +148,21 @@ def count_errors(time, y, pattern, period, threshold, start):
     return Count(int(numpy.count_nonzero(read != sent)), len(bits), latency)
 
 
-def read_segments(path):
+def read_segments(path, columns=SEGMENT_COLUMNS):
     """Rows of the bench's segment table, one for each rate that it ran."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise WaveformError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0] != SEGMENT_COLUMNS:
-        raise WaveformError(f"{path}: the first line must be: {' '.join(SEGMENT_COLUMNS)}")
+    if not lines or lines[0] != columns:
+        raise WaveformError(f"{path}: the first line must be: {' '.join(columns)}")
     segments = []
     for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(SEGMENT_COLUMNS):
-            raise WaveformError(f"{path} line {number}: {len(words)} fields, expected {len(SEGMENT_COLUMNS)}")
+        if len(words) != len(columns):
+            raise WaveformError(f"{path} line {number}: {len(words)} fields, expected {len(columns)}")
         row = {"wave": words[-1]}
-        for name, word in zip(SEGMENT_COLUMNS[:-1], words):
+        for name, word in zip(columns[:-1], words):
             try:
                 row[name] = float(word)
             except ValueError:
@@ -189,9 +190,8 @@ def highest_clean(results):
     return best
 
 
-def check_segments(folder, segments_name, pattern, vdd, link_rate):
-    """Count every segment and return the lines to print."""
-    segments = read_segments(os.path.join(folder, segments_name))
+def count_segments(folder, segments, pattern, vdd):
+    """Wrong bits of every segment, each printed as it is counted."""
     waves = {}
     counts = []
     for row in segments:
@@ -203,6 +203,35 @@ def check_segments(folder, segments_name, pattern, vdd, link_rate):
         print(f"{row['rate_gbps']:g} Gb/s from {row['start_s'] * 1e9:.3f} ns: "
               f"{count.bit_errors} wrong of {count.bits_checked} bits, {latency}", flush=True)
         counts.append((row, count))
+    return counts
+
+
+def best_rate(counts):
+    """The highest clean rate, or None, with a note when the top of the list set it."""
+    best = highest_clean([(row["rate_gbps"], count.bit_errors) for row, count in counts])
+    if best is None:
+        return None
+    top = max(row["rate_gbps"] for row, _ in counts)
+    if best[0] == top:
+        print(f"{top:g} Gb/s is the top of the bench's rate list, so the list and not the circuit "
+              "sets the highest rate", flush=True)
+    return best[0]
+
+
+def check_rates(folder, segments_name, pattern, vdd):
+    """Count a receiver run and return the line of its highest clean rate."""
+    segments = read_segments(os.path.join(folder, segments_name), RATE_COLUMNS)
+    best = best_rate(count_segments(folder, segments, pattern, vdd))
+    if best is None:
+        print("no rate of the run keeps every bit", flush=True)
+        return ["rate_gbps = 0"]
+    return [f"rate_gbps = {best:g}"]
+
+
+def check_segments(folder, segments_name, pattern, vdd, link_rate):
+    """Count every segment and return the lines to print."""
+    segments = read_segments(os.path.join(folder, segments_name))
+    counts = count_segments(folder, segments, pattern, vdd)
 
     # report the link rate
     chosen = [(row, count) for row, count in counts if abs(row["rate_gbps"] - link_rate) < 1e-6]
@@ -221,26 +250,28 @@ def check_segments(folder, segments_name, pattern, vdd, link_rate):
     else:
         print(f"{count.bit_errors} wrong bits at {link_rate:g} Gb/s, so epb_pj is not printed", flush=True)
 
-    # report the highest clean rate
-    best = highest_clean([(row["rate_gbps"], count.bit_errors) for row, count in counts])
+    # report the highest clean rate and its energy
+    best = best_rate(counts)
     if best is None:
         print("no rate of the run keeps every bit, so epb_max_rate_pj is not printed", flush=True)
     else:
-        row = next(row for row, _ in counts if row["rate_gbps"] == best[0])
-        lines.append(f"max_rate_gbps = {best[0]:g}")
+        row = next(row for row, _ in counts if row["rate_gbps"] == best)
+        lines.append(f"max_rate_gbps = {best:g}")
         lines.append(f"epb_max_rate_pj = {sum(row[name] for name in SHARES):.6g}")
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ebterm.charz.bits",
-                                     description="Count wrong bits at Y in each segment of a link bench run.")
+                                     description="Count wrong bits at Y in each segment of a link or rx bench run.")
     parser.add_argument("--pattern", required=True, help="sent bits, first bit first (e.g. 1011)")
     parser.add_argument("--segments", default="link.segments", help="segment table written by the bench")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
                         help="supply in V, Y is read at half of it (default $SIGNOFF_VDD)")
     parser.add_argument("--rate", type=float, default=1.0, help="rate in Gb/s of bit_errors and epb_pj")
+    parser.add_argument("--rates-only", action="store_true",
+                        help="print only rate_gbps, from a table of rate_gbps start_s period_s wave (the rx bench)")
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("no run folder: give --folder or set SIGNOFF_DIR")
@@ -250,7 +281,10 @@ def main(argv=None):
     if not math.isfinite(vdd) or vdd <= 0:
         parser.error(f"supply {args.vdd} is not a positive number")
     try:
-        lines = check_segments(args.folder, args.segments, args.pattern, vdd, args.rate)
+        if args.rates_only:
+            lines = check_rates(args.folder, args.segments, args.pattern, vdd)
+        else:
+            lines = check_segments(args.folder, args.segments, args.pattern, vdd, args.rate)
     except WaveformError as error:
         print(f"bits: {error}", file=sys.stderr)
         return 1

@@ -47,8 +47,8 @@ def read_corners(limits_path):
     return {corner["name"]: corner for corner in corners}
 
 
-def corner_header(corner):
-    """Model sections, temperature and supply of one corner."""
+def corner_header(corner, seed=None):
+    """Model sections, temperature and supply of one corner; a seed draws one mismatch sample."""
     models = os.path.join(kit_root(), "libs.tech", "ngspice", "models")
     process = corner.get("process", "tt")
     if process not in MOS_SECTIONS:
@@ -60,14 +60,20 @@ def corner_header(corner):
     for key in ("vdd", "temp"):
         if not isinstance(corner.get(key), (int, float)):
             raise SpiceError(f"corner {corner.get('name')}: no {key}")
+    if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool) or seed < 1):
+        raise SpiceError(f"seed {seed!r} is not a whole number of 1 or more")
+    end = "" if seed is None else "_mismatch"
     lines = [
-        f"* corner {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}",
-        f".lib {models}/cornerMOSlv.lib {MOS_SECTIONS[process]}",
-        f".lib {models}/cornerRES.lib res_{res}",
-        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f"* corner {corner['name']}: {process}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}"
+        + ("" if seed is None else f", mismatch seed {seed}"),
+        f".lib {models}/cornerMOSlv.lib {MOS_SECTIONS[process]}{end}",
+        f".lib {models}/cornerRES.lib res_{res}{end}",
+        f".lib {models}/cornerCAP.lib cap_{cap}{end}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 
@@ -98,7 +104,7 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, folder, corner, include=()):
+def run(deck, folder, corner, include=(), seed=None):
     """Run one deck at one corner in its own folder and return its printed figures."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
@@ -106,7 +112,7 @@ def run(deck, folder, corner, include=()):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     title, _, body = deck.partition("\n")
-    parts = [title, corner_header(corner)]
+    parts = [title, corner_header(corner, seed)]
     parts += [f".include {os.path.abspath(path)}" for path in include]
     parts.append(body)
     path = os.path.join(folder, "run.sp")
