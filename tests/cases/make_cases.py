@@ -150,10 +150,7 @@ def dead_branches(kind):
     shape = meander(kind, f"meander_runon_{kind}", width, 3.0, 2, PS)
     run_on = 1.0
     last = 2 * (width + PS)
-    region = shapes_region(shape.body) + shapes_region(rect(last, 3.0, last + width, 3.0 + run_on))
-    merged = list(region.merged().each())
-    assert len(merged) == 1
-    shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+    grow(shape, [rect(last, 3.0, last + width, 3.0 + run_on)])
     shape.contacts["B"] = head_right(kind, 3.0 - width, 3.0, last + width)
     shape.note = (f"2 bends, last leg runs on {run_on:g} um past contact B, which sits on its right side; "
                   + shape.note.split(", ", 1)[1])
@@ -162,10 +159,7 @@ def dead_branches(kind):
     # meander whose last leg ends in a foot that runs on sideways past contact B
     shape = meander(kind, f"meander_foot_{kind}", width, 3.0, 2, PS)
     foot = 1.0
-    region = shapes_region(shape.body) + shapes_region(rect(last + width, 3.0 - width, last + width + foot, 3.0))
-    merged = list(region.merged().each())
-    assert len(merged) == 1
-    shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+    grow(shape, [rect(last + width, 3.0 - width, last + width + foot, 3.0)])
     shape.note = (f"2 bends, the end of the last leg runs on {foot:g} um sideways past contact B; "
                   + shape.note.split(", ", 1)[1])
     yield shape
@@ -178,10 +172,7 @@ def dead_branches(kind):
                                    ("dead_corner_offset", -width / 2, width / 2,
                                     f"shifted up by {width / 2:g} um")):
         shape = meander(kind, f"{name}_{kind}", width, 3.0, 2, PS)
-        region = shapes_region(shape.body) + shapes_region(rect(last + width, low, last + width + run, high))
-        merged = list(region.merged().each())
-        assert len(merged) == 1
-        shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+        grow(shape, [rect(last + width, low, last + width + run, high)])
         shape.note = (f"2 bends, the bottom joint carries on {run:g} um beyond the last leg, {words}; "
                       + shape.note.split(", ", 1)[1])
         yield shape
@@ -193,12 +184,7 @@ def dead_branches(kind):
                                                   rect(last, 3.5, last + 2 * width, 3.0 + run)],
                                 f"{2 * width:g} um wide from 0.5 um past the contact")):
         shape = meander(kind, f"{name}_{kind}", width, 3.0, 2, PS)
-        region = shapes_region(shape.body)
-        for points in extra:
-            region += shapes_region(points)
-        merged = list(region.merged().each())
-        assert len(merged) == 1
-        shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
+        grow(shape, extra)
         shape.contacts["B"] = head_right(kind, 3.0 - width, 3.0, last + width)
         shape.note = (f"2 bends, last leg runs on {run:g} um past contact B on its right side, {words}; "
                       + shape.note.split(", ", 1)[1])
@@ -225,6 +211,16 @@ def l_unequal(kind):
 
 def shapes_region(points):
     return db.Region(db.DPolygon([db.DPoint(x, y) for x, y in points]).to_itype(DBU))
+
+
+def grow(shape, boxes):
+    """Merge boxes into a shape's body, which must stay one polygon."""
+    region = shapes_region(shape.body)
+    for points in boxes:
+        region += shapes_region(points)
+    merged = list(region.merged().each())
+    assert len(merged) == 1, f"{shape.name}: the body falls apart"
+    shape.body = [(point.x * DBU, point.y * DBU) for point in merged[0].each_point_hull()]
 
 
 def rterm_halves():
