@@ -285,11 +285,11 @@ The two halves of the bridge are drawn as mirror images about the cell's centre 
      - 34.0 ps
      - 25.9 ps
    * - tx_rate
-     - highest rate of the list with the eye open by half the swing
+     - highest rate of the list (1 to 6 Gb/s) with the eye open by half the swing
      - at least 1.0 Gb/s
-     - 3 Gb/s
-     - 3 Gb/s
-     - 3 Gb/s
+     - 6 Gb/s, the top of the list
+     - 5 Gb/s
+     - 6 Gb/s, the top of the list
    * - tx_epb
      - supply energy per bit at 1 Gb/s
      - at most 1.6 pJ/b
@@ -299,7 +299,6 @@ The two halves of the bridge are drawn as mirror images about the cell's centre 
 
 These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/tx_dc.sp`` and ``benches/tx.sp``, read from ``build/signoff/ebterm/spec/``), with IBIAS from the extracted eb_bias_ref.
 The swing follows the reference's output (44.3 uA at ss, 55.5 uA at ff), and over temperature and supply it stays within 92.8 mV to 108.9 mV (row tx_vod_pvt, in the reference's section above).
-3 Gb/s is the top of the bench's fixed list, so the real limit lies above it.
 The common mode moves by only 20 uV over the 20 mV of ground shift, because the ideal stand-in has a gain of 1000; eb_cmfb will have to reach that on its own.
 During each edge all four switches are briefly near off and the common mode dips to about 0.47 V on the schematic, but it is back within 597 mV to 618 mV at every bit centre.
 
@@ -349,10 +348,10 @@ The mirror device on the output side is 8% wider than the one on the diode side 
      - tt
      - ss
    * - rx_sens
-     - smallest \|Vid\| of the list (40, 30, 20, 15, 10, 5 mV) with every bit right at 1 Gb/s, vcm 0.45, 0.60, 0.75 V
+     - \|Vid\| at which every bit is right at 1 Gb/s (the bench runs 20 mV only), vcm 0.45, 0.60, 0.75 V
      - at most 20 mV
-     - 10, 10, 10 mV
-     - 15, 15, 15 mV
+     - 20, 20, 20 mV
+     - 20, 20, 20 mV
    * - rx_offset
      - offset, mean and sigma of 30 mismatch samples at vcm 0.45 V
      - mean +/- 3 sigma within +/-20 mV
@@ -379,10 +378,10 @@ The mirror device on the output side is 8% wider than the one on the diode side 
      - 249.0 ps
      - 306.4 ps, over the limit (pending)
    * - rx_rate
-     - highest rate of the list with every bit right at \|Vid\| = 100 mV
+     - highest rate of the list (0.5 to 6 Gb/s) with every bit right at \|Vid\| = 100 mV, read at Y by ``ebterm.charz.bits``
      - at least 1.0 Gb/s
-     - 3 Gb/s
-     - 3 Gb/s
+     - 5 Gb/s
+     - 5 Gb/s
    * - rx_epb
      - supply energy per bit at 1 Gb/s
      - at most 0.3 pJ/b
@@ -394,7 +393,7 @@ The offsets are read from each sample's run of the rx_dc bench (seeds 1 to 30), 
 The supply current counts the receiver's own supply only, not the 50 uA that it sinks from eb_bias_ref.
 
 With the bandgap reference the receiver's IBIAS is 44.3 uA at ss instead of 49.9 uA, and its delay there has grown to 306.4 ps, past the 300 ps limit; row rx_tpd is pending until the receiver's front end is redesigned.
-At ff the receiver reads 10 mV of sensitivity at every common mode, 210.9 ps of delay and 3 Gb/s.
+At ff the receiver passes at 20 mV at every common mode, with 210.9 ps of delay and 6 Gb/s, the top of the list.
 The offset at ss and 0.45 V lies 0.7 mV inside its limit.
 The offset's mean at ss comes from the circuit (-2.9 mV with no mismatch), and 200 samples of the extracted cell, biased from the beta-multiplier reference, gave a mean of -2.39 mV and a sigma of 5.41 mV there, so the expected mean minus three sigma is about -18.6 mV and thirty samples scatter by about 2 mV around it.
 The second-stage pair contributes most of the sigma (5.6 mV alone), and widening it costs more delay than the ss limit leaves.
@@ -406,7 +405,7 @@ Link
 
 The link bench joins the central four: kit sg13g2_inv_2 and sg13g2_inv_8 inverters drive DP and DN of eb_tx_x1 in place of eb_predrv, OUTP and OUTN run to eb_rterm_s at the input of eb_rx_cmp, and IOUT0 and IOUT1 of eb_bias_ref feed the two IBIAS inputs.
 The transmitter's common-mode loop is the clamped single-pole ideal amplifier of the tx benches, standing in for eb_cmfb, so no figure here includes the energy of eb_cmfb.
-One transient sends the 32-bit pattern at 1, 1.5, 2, 2.5 and 3 Gb/s in turn with a 10 ps step, and ``ebterm.charz.bits`` samples Y in the middle of every bit after the latency it finds from the first edge.
+One transient sends the 32-bit pattern at 1, 2, 3, 4, 5 and 6 Gb/s in turn (and 0.5 Gb/s only when 1 Gb/s fails) with a 10 ps step, and ``ebterm.charz.bits`` samples Y in the middle of every bit after the latency it finds from the first edge.
 An energy is printed only when every bit is right.
 
 .. list-table::
@@ -442,14 +441,20 @@ An energy is printed only when every bit is right.
      - none
      - 0.119, 1.268, 0.215, 0.132 pJ/b
      - 0.094, 0.988, 0.164, 0.107 pJ/b
+   * - (none)
+     - highest rate below which every rate of the list sends every bit
+     - none
+     - 6 Gb/s, the top of the list
+     - 4 Gb/s
    * - link_epb_max_rate
-     - energy per bit at the highest rate of the list with no wrong bit (3 Gb/s at both corners), stretch goal
+     - energy per bit at that rate, stretch goal
      - at most 0.8 pJ/b
-     - 0.658 pJ/b
-     - 0.513 pJ/b
+     - 0.384 pJ/b
+     - 0.403 pJ/b
 
 These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlists of all four cells (``benches/link.sp`` with its post step, read from ``build/signoff/ebterm/spec/link/``).
 The transmitter takes 73% of the energy at 1 Gb/s, as the plan's 1.2 pJ/b floor for a 1 mA tail leads you to expect.
 At ff the link also sends every bit (latency 327.0 ps), and draws 2.237 pJ/b at 1 Gb/s, a figure that the specification does not state at ff.
-3 Gb/s is the top of the fixed list, so the link may run faster.
+At ss the 5 Gb/s segment loses 18 of 32 bits and the 6 Gb/s segment 5, so the link's highest rate there is 4 Gb/s, while the receiver on its own bench, driven at \|Vid\| = 100 mV, passes 5 Gb/s.
+At tt and ff the link passes 6 Gb/s, the top of the list, so it may run faster; at ff it draws 0.499 pJ/b there.
 ``pytest tests/test_link_bench.py -s`` runs the link and each cell's own bench on the schematics at tt and checks that the link's energy per bit equals the cells' own supply currents times VDD over the bit time within 5% (1.887 pJ/b against 1.891 pJ/b by hand).
