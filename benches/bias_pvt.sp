@@ -18,7 +18,7 @@ XL3 L3 L3 VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 .control
 * ramp in 10 us and read 10 us after the end
-tran 2n 20u 0 2n
+tran 10n 20u 0 10n
 meas tran out0 find i(vm0) at=20u
 meas tran out1 find i(vm1) at=20u
 meas tran out2 find i(vm2) at=20u
