@@ -189,7 +189,7 @@ The slowest start is at ff, -40 C and 1.08 V, where every output is inside its w
 The supply current over the grid runs from 197 uA (ss) to 250 uA (ff, 125 C, 1.32 V).
 
 On the schematic the outputs read 49.06 uA at tt, 44.22 uA at ss and 55.16 uA at ff, and from 48.81 uA to 50.04 uA at sf and fs over the same temperatures and supplies (resistors typical there).
-``pytest tests/test_bias_bench.py -s`` compares the tt output with Vref / Rbias from the kit's pnpMPA and rppd model terms (48.54 uA by hand against 49.06 uA), and the voltage across R1 and across R2 each with its own hand value at -40 C and 125 C (42.72 mV against 42.41 mV and 820.3 mV against 820.8 mV at -40 C, 73.47 mV against 72.42 mV and 556.1 mV against 552.9 mV at 125 C), so a factor of 2 or a swapped PTAT and CTAT share fails.
+``pytest tests/test_bias_bench.py -s`` compares the tt output with Vref / Rbias from the kit's pnpMPA and rppd model terms (48.54 uA from the model terms against 49.06 uA), and the voltage across R1 and across R2 each with its own hand value at -40 C and 125 C (42.72 mV against 42.41 mV and 820.3 mV against 820.8 mV at -40 C, 73.47 mV against 72.42 mV and 556.1 mV against 552.9 mV at 125 C), so a factor of 2 or a swapped PTAT and CTAT share fails.
 
 Note that the start-up only matters on fast ramps.
 Without it the core stays off after 1 us and 10 us ramps at 25 C and -40 C, but starts from leakage within a 1 ms ramp at 25 C and within a 10 us ramp at 125 C.
