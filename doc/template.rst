@@ -3,6 +3,7 @@ Cell template
 
 Every ebterm cell is drawn on one template, so that row cells sit in the kit's rows and blocks abut each other and the rows.
 The template is coded in ``ebterm/layout/template.py``, and the site LEF ``lef/ebterm_site.lef`` is written from it by ``python -m ebterm.layout.lef site``.
+The drawing helpers that every cell generator shares (frames, cut arrays, tap rings, MOS rows and via stacks) are in ``ebterm/layout/devices.py``.
 
 .. list-table::
    :header-rows: 1
@@ -51,10 +52,11 @@ A cell is a Python script in ``cells/CELL/CELL.py`` that runs in KLayout as ``kl
 1. Make the layout with ``template.new_layout()``, which sets the database unit to 1 nm and the technology to sg13g2.
 2. Place the kit's PCells (``layout.create_cell("rppd", "SG13_dev", {...})``, with sizes as strings such as ``"2u"``) and flatten them into the top cell.
    Drop the PCell's own pin shapes, because only the cell's ports may carry shapes on a pin layer.
-3. Call ``template.draw_frame(cell, width)``, which draws the boundary (prBoundary), the labelled rails and the ptap strips under the VSS rails.
-   Cells with PMOS also call ``template.draw_nwell_bands``.
-4. Draw the guard rings with ``template.draw_ptap_ring`` around each NMOS group and ``template.draw_ntap_ring`` around each PMOS group.
-   Where a rail crosses the ring, give its band in ``gaps`` so that the ring keeps its Activ but leaves out contacts and Metal1 there.
+3. Call ``devices.row_frame(cell, width)``, which draws the boundary (prBoundary), the labelled rails and the ptap strips under the VSS rails.
+   Cells with PMOS also call ``devices.nwell_bands``.
+4. Draw the guard rings with ``devices.tap_ring``, kind ``"p"`` around each NMOS group and kind ``"n"`` around each PMOS group.
+   Where a rail of another net crosses the ring, give its band in ``gaps`` so that the ring keeps its Activ but leaves out contacts and Metal1 there.
+   Where the rail tap strips close the ring, leave out its own strips with ``bottom=False`` and ``top=False``.
    The ntap ring is Activ without pSD and must lie at least 0.24 um inside the NWell band.
 5. Draw every port with ``template.add_pin`` on Metal2 or Metal3 and check its place with ``template.check_pin``.
    Leave the Metal3 track at y = 1.68 um free unless the pin is IBIAS.
@@ -81,4 +83,41 @@ It keeps the rails as 1.3 um stubs at its left and right edges on every rail lin
 Its PMOS rows then share one NWell region instead of a band on each VDD rail.
 Such a block must bring VDD and VSS up to Metal5 straps, one on each rail line, joined on Metal4, because the stubs carry no current across it.
 eb_bias_ref is drawn the same way, because its pnpMPA array and its rings of output fingers do not fit between the rails.
-The helpers for these blocks (MOS rows from the kit PCells, gate bars, tap rings with strips between rows, via stacks to Metal5 and ``block_frame``) are in ``ebterm/layout/devices.py``.
+Such a block starts from ``devices.block_frame``, stacks its rail stubs up to the Metal5 straps with ``devices.rail_stacks``, and joins the straps of each net with ``devices.supply_spine``.
+
+Drawing helpers
+---------------
+
+Every generator draws cuts, tap strips and rings with the same helpers, so that a rule is coded once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - helper
+     - draws
+   * - ``cuts(cell, name, area)``
+     - as many Cont or Via cuts as fit in area, centred on the 5 nm grid, with the wider space that the kit asks for in large arrays, and raises when no cut fits
+   * - ``via(cell, area, bottom, top)``
+     - metal pads from one metal to another with the cuts between them
+   * - ``tap_strip(cell, area, kind)``
+     - a contacted ptap (kind ``"p"``) or ntap (kind ``"n"``) strip with its Metal1
+   * - ``tap_ring(cell, outer, kind, ...)``
+     - a tap ring, with extra strips across it (``rows``), side contacts kept clear of strips drawn elsewhere (``skip``) and sides opened for crossing rails (``gaps``)
+   * - ``row_frame``, ``nwell_bands``
+     - the frame and NWell bands of a row cell
+   * - ``block_frame``, ``rail_stacks``, ``supply_spine``
+     - the frame, Metal5 straps and Metal4 spines of a block
+   * - ``Mos``, ``SidewaysMos``
+     - a kit nmos or pmos PCell as plain shapes, upright or turned by 90 degrees, with the places of its strips and gates
+   * - ``gate_bar``, ``gate_tie``, ``gate_pad``, ``strap``
+     - contacted gate bars, single gate contacts, a contacted pad on the end of a sideways gate, and Metal2 straps over chosen strips
+   * - ``trim_strip``
+     - cuts a strip's Metal1 and contacts back to a y range, so that neighbouring strips do not run side by side
+
+By default a ring's strips are contacted only between its sides.
+With ``corners=True`` the strips are contacted along their whole length, and the side contacts then start a contact space from the strips' contacts.
+
+``trim_strip`` rebuilds the Cont and Metal1 layers of the cell as merged polygons, so call it before any shape on those layers that must stay a separate box.
+
+To check that a change to these helpers moves nothing, build every cell before and after it and compare the two GDS files layer by layer with ``python -m ebterm.layout.xor BEFORE.gds AFTER.gds``.
+It prints each layer whose merged shapes differ and each label found in one file only, and exits with 1 when there is any difference.

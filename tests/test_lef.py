@@ -3,6 +3,7 @@
 import klayout.db as db
 import pytest
 
+from ebterm.layout import devices as dv
 from ebterm.layout import lef
 from ebterm.layout import template as tp
 
@@ -15,7 +16,7 @@ WIRE = tp.box(0.3, 1.2, 1.6, 1.4)
 def sample(width=WIDTH):
     layout = tp.new_layout()
     cell = layout.create_cell(CELL)
-    tp.draw_frame(cell, width)
+    dv.row_frame(cell, width)
     tp.add_pin(cell, "Metal2", PIN_A, "A")
     tp.add_box(cell, "Metal1", WIRE)
     return layout, cell
@@ -158,7 +159,7 @@ def test_cell_same_in_either_drawing_order(tmp_path):
     for index, order in enumerate((pins, list(reversed(pins)))):
         layout = tp.new_layout()
         cell = layout.create_cell(CELL)
-        tp.draw_frame(cell, WIDTH)
+        dv.row_frame(cell, WIDTH)
         for shape, net in order:
             tp.add_pin(cell, "Metal2", shape, net)
         texts.append(lef.cell_lef(write(layout, tmp_path / f"order{index}.gds")))
@@ -177,7 +178,7 @@ def test_cell_output_repeats(tmp_path, sample_gds):
 def test_cell_pin_in_subcell(tmp_path):
     layout = tp.new_layout()
     cell = layout.create_cell(CELL)
-    tp.draw_frame(cell, WIDTH)
+    dv.row_frame(cell, WIDTH)
     child = layout.create_cell("eb_child")
     tp.add_pin(child, "Metal2", tp.box(-0.1, 0.0, 0.1, 1.8), "A")
     cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(0.96, 4.6)))
@@ -229,7 +230,7 @@ def truncated_file(tmp_path):
 def two_top_cells(tmp_path):
     layout, _ = sample()
     spare = layout.create_cell("eb_spare")
-    tp.draw_frame(spare, WIDTH)
+    dv.row_frame(spare, WIDTH)
     return write(layout, tmp_path / "two_tops.gds")
 
 

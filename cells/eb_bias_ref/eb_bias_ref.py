@@ -44,9 +44,6 @@ WIDTH = 182 * tp.SITE_WIDTH
 HEIGHTS = 4
 HEIGHT = HEIGHTS * tp.SITE_HEIGHT
 STUB = 1.30
-EDGE_STACK = (0.35, 1.15)
-STACK_HALF = 0.40
-STRAP_HALF = 0.80
 VSS_SPINES = (9.60, 17.50)
 VDD_SPINES = (62.00, 80.00)
 
@@ -227,28 +224,12 @@ def cover_psd(cell, devices):
 def frame(cell):
     """Rails, their stacks up to the Metal5 straps, and the Metal4 spines that join the straps."""
     rails = dv.block_frame(cell, WIDTH, HEIGHTS, STUB)
-    cuts = None
-    for y, net in rails:
-        if y == 0:
-            low, high, strap = 0.0, 2 * STACK_HALF - 0.2, (0.0, STRAP_HALF)
-        elif abs(y - HEIGHT) < 1e-6:
-            low, high, strap = HEIGHT - 2 * STACK_HALF + 0.2, HEIGHT, (HEIGHT - STRAP_HALF, HEIGHT)
-        else:
-            low, high, strap = y - STACK_HALF, y + STACK_HALF, (y - STRAP_HALF, y + STRAP_HALF)
-        for left, right in ((EDGE_STACK[0], EDGE_STACK[1]), (WIDTH - EDGE_STACK[1], WIDTH - EDGE_STACK[0])):
-            placed = dv.via(cell, box(left, low, right, high), "Metal1", "Metal5")
-            cuts = placed if cuts is None else min(cuts, placed)
-        dv.add_pin(cell, "Metal5", box(0, strap[0], WIDTH, strap[1]), net)
+    cuts = dv.rail_stacks(cell, rails, WIDTH)
 
     # join the straps of each net on Metal4
     for xs, net in ((VSS_SPINES, "VSS"), (VDD_SPINES, "VDD")):
         for x in xs:
-            add(cell, "Metal4", box(x - STACK_HALF, 0, x + STACK_HALF, HEIGHT))
-            for y, rail in rails:
-                if rail != net:
-                    continue
-                low, high = max(0.0, y - STRAP_HALF), min(HEIGHT, y + STRAP_HALF)
-                dv.cuts(cell, "Via4", box(x - STACK_HALF + 0.05, low + 0.05, x + STACK_HALF - 0.05, high - 0.05))
+            dv.supply_spine(cell, x, net, rails)
     return rails, cuts
 
 

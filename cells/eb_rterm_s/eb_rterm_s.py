@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(here, "..", ".."))
 
 import klayout.db as db
 
+from ebterm.layout import devices as dv
 from ebterm.layout import template as tp
 
 CELL = "eb_rterm_s"
@@ -66,7 +67,7 @@ def build():
     layout.cleanup()
     top.shapes(tp.layer(layout, "Metal1.pin")).clear()
 
-    tp.draw_frame(top, WIDTH)
+    dv.row_frame(top, WIDTH)
 
     # guard ring sides, open under the rails
     ring = tp.box(RING_INSET, -tp.TAP_STRIP_HALF, WIDTH - RING_INSET, tp.SITE_HEIGHT + tp.TAP_STRIP_HALF)
@@ -74,8 +75,7 @@ def build():
     gaps = [(-1.0, rail),
             (tp.VDD_RAIL - rail - 0.18, tp.VDD_RAIL + rail + 0.18),
             (tp.SITE_HEIGHT - rail, tp.SITE_HEIGHT + 1.0)]
-    tp.draw_ptap_ring(top, ring, strip=RING_STRIP, gaps=gaps, rail_sides=True)
-
+    dv.tap_ring(top, ring, "p", strip=RING_STRIP, bottom=False, top=False, gaps=gaps)
 
     # one pSD over ring and bodies, since pSD.b and EXTB.c want 0.31 um
     # between separate pieces and there is no room for that
@@ -84,19 +84,19 @@ def build():
 
     # P on the lower half's bottom head
     p_head = head(x0, LOWER_Y, HEAD_LOW)
-    tp.cut_array(top, "Via1", p_head.enlarged(-0.05, -0.055), tp.VIA1)
+    dv.cuts(top, "Via1", p_head.enlarged(-0.05, -0.055))
     tp.add_pin(top, "Metal2", tp.box(p_head.left, p_head.bottom, p_head.right, p_head.top + 0.5), "P")
 
     # N on the upper half's top head
     n_head = head(x0, UPPER_Y, HEAD_HIGH)
-    tp.cut_array(top, "Via1", n_head.enlarged(-0.05, -0.055), tp.VIA1)
+    dv.cuts(top, "Via1", n_head.enlarged(-0.05, -0.055))
     tp.add_pin(top, "Metal2", tp.box(n_head.left, n_head.bottom - 0.5, n_head.right, n_head.top), "N")
 
     # CT joins the two inner heads over the VDD rail on Metal2
     ct_low = head(x0, LOWER_Y, HEAD_HIGH)
     ct_high = head(x0, UPPER_Y, HEAD_LOW)
     for piece in (ct_low, ct_high):
-        tp.cut_array(top, "Via1", piece.enlarged(-0.05, -0.055), tp.VIA1)
+        dv.cuts(top, "Via1", piece.enlarged(-0.05, -0.055))
     tp.add_pin(top, "Metal2", tp.box(ct_low.left, ct_low.bottom, ct_low.right, ct_high.top), "CT")
 
     # pins on the Metal2 tracks

@@ -6,8 +6,7 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(here, "..", ".."))
 
-import klayout.db as db
-
+from ebterm.layout import devices as dv
 from ebterm.layout import template as tp
 
 CELL = "eb_rx_cmp"
@@ -26,14 +25,6 @@ RING_STRIP = 0.36
 RING_LEFT = 1.20
 SPINE_LEFT = 0.60
 SPINE_RIGHT = WIDTH - 0.60
-
-# PCell shapes left out when a device is copied in
-DROPPED = {(8, 2), (5, 2), (40, 0), (63, 0)}
-
-# kit PCell geometry: strip width, gate offset, finger pitch over l
-STRIP = 0.30
-GATE_OFFSET = 0.34
-PITCH_OVER_L = 0.38
 
 # cut and pad sizes
 CUT = 0.16
@@ -110,8 +101,8 @@ INN_X = 28 * tp.M2_PITCH
 Y_X = 48 * tp.M2_PITCH
 
 
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 4)
+def snap(value):
+    return dv.snap(value)
 
 
 def box(x1, y1, x2, y2):
@@ -124,30 +115,6 @@ def add(cell, name, shape):
 
 def around(x, y, width, height):
     return box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def copy_pcell(cell, name, params, trans):
-    """Copy a SG13_dev PCell into cell as plain shapes."""
-    layout = cell.layout()
-    text = {key: (f"{value:.4g}u" if key in ("w", "l") else value) for key, value in params.items()}
-    pcell = layout.create_cell(name, "SG13_dev", text)
-    if pcell is None:
-        raise RuntimeError(f"SG13_dev {name} PCell not found: set KLAYOUT_PATH to the kit's klayout folder")
-    transform = db.CplxTrans(layout.dbu).inverted() * db.DCplxTrans(trans) * db.CplxTrans(layout.dbu)
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) in DROPPED:
-            continue
-        shapes = pcell.shapes(index)
-        if not shapes.is_empty():
-            cell.shapes(index).insert(shapes, transform)
-
-
-def erase(cell, name, areas):
-    index = tp.layer(cell.layout(), name)
-    kept = db.Region(cell.shapes(index)) - db.Region([area.to_itype(tp.DBU) for area in areas])
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(kept)
 
 
 def via1(cell, x, y, m1=(PAD, PAD), m2=(PAD, PAD)):
@@ -180,7 +147,11 @@ class Row:
     def __init__(self, x, y, length, finger, fingers):
         self.x, self.y = x, y
         self.length, self.finger, self.fingers = length, finger, fingers
-        self.pitch = snap(length + PITCH_OVER_L)
+        self.pitch = snap(length + dv.PITCH_EXTRA)
+
+    @property
+    def bottom(self):
+        return self.y
 
     @property
     def top(self):
@@ -188,16 +159,16 @@ class Row:
 
     @property
     def right(self):
-        return snap(self.x + self.fingers * self.pitch + STRIP)
+        return snap(self.x + self.fingers * self.pitch + dv.STRIP_WIDTH)
 
     def strip_x(self, k):
-        return snap(self.x + k * self.pitch + STRIP / 2)
+        return snap(self.x + k * self.pitch + dv.STRIP_WIDTH / 2)
 
     def strip_metal(self, k, y1, y2):
         return box(self.strip_x(k) - 0.08, y1, self.strip_x(k) + 0.08, y2)
 
     def gate(self, k):
-        left = snap(self.x + k * self.pitch + GATE_OFFSET)
+        left = snap(self.x + k * self.pitch + dv.GATE_OFFSET)
         return left, snap(left + self.length)
 
     def gate_x(self, k):
@@ -206,22 +177,8 @@ class Row:
 
 
 def place_row(cell, kind, row):
-    params = {"w": row.finger * row.fingers, "l": row.length, "ng": row.fingers}
-    copy_pcell(cell, kind, params, db.DTrans(row.x, row.y))
-
-
-def place_sideways(cell, kind, x, y, length, finger, fingers):
-    """MOS PCell turned by 90 degrees: fingers along x from x, strips stacked up from y."""
-    params = {"w": finger * fingers, "l": length, "ng": fingers}
-    copy_pcell(cell, kind, params, db.DTrans(1, False, x + finger, y))
-
-
-def sideways_strip_y(y, length, k):
-    return snap(y + k * (length + PITCH_OVER_L) + STRIP / 2)
-
-
-def sideways_gate_y(y, length, k):
-    return snap(y + k * (length + PITCH_OVER_L) + GATE_OFFSET + length / 2)
+    params = {"w": f"{row.finger * row.fingers:.4g}u", "l": f"{row.length:.4g}u", "ng": row.fingers}
+    dv.copy_pcell(cell, kind, params, row.x, row.y)
 
 
 def gate_bar(cell, row, gates, side, bar=(0.175, 0.475)):
@@ -246,33 +203,23 @@ def frame(cell):
     half = tp.RAIL_WIDTH / 2
     for y in (0.0, MIDDLE, HEIGHT):
         tp.add_pin(cell, "Metal1", box(0, y - half, WIDTH, y + half), "VSS")
-        tp.ptap_strip(cell, box(0, y - tp.TAP_STRIP_HALF, WIDTH, y + tp.TAP_STRIP_HALF))
+        dv.tap_strip(cell, box(0, y - tp.TAP_STRIP_HALF, WIDTH, y + tp.TAP_STRIP_HALF), "p")
     for y in (tp.VDD_RAIL, MIDDLE + tp.VDD_RAIL):
         tp.add_pin(cell, "Metal1", box(0, y - half, STUB, y + half), "VDD")
         tp.add_pin(cell, "Metal1", box(WIDTH - STUB, y - half, WIDTH, y + half), "VDD")
 
 
-def ring_side(cell, x, y1, y2):
-    """Vertical ptap strip between two rail tap strips, contacted clear of theirs."""
-    side = box(x, y1, x + RING_STRIP, y2)
-    tp.ptap_strip(cell, side, contacts=False)
-    clear = tp.TAP_STRIP_HALF + tp.CONT["space"]
-    inner = box(x, y1 + clear, x + RING_STRIP, y2 - clear)
-    tp.cut_array(cell, "Cont", inner.enlarged(-tp.CONT["below"], -tp.CONT["below"]), tp.CONT)
-    add(cell, "Metal1", side)
-
-
 def rings(cell):
-    # close the ptap rings with side strips between the rail tap strips
-    ring_side(cell, RING_LEFT, 0.0, MIDDLE)
-    ring_side(cell, RING_LEFT, MIDDLE, HEIGHT)
-    ring_side(cell, WIDTH - RING_LEFT - RING_STRIP, 0.0, MIDDLE)
-    ring_side(cell, RING_RIGHT_UPPER, MIDDLE, HEIGHT)
+    # close the ptap rings with sides between the rail tap strips
+    for left, right, low, high in ((RING_LEFT, WIDTH - RING_LEFT, 0.0, MIDDLE),
+                                   (RING_LEFT, RING_RIGHT_UPPER + RING_STRIP, MIDDLE, HEIGHT)):
+        taps = [(y - tp.TAP_STRIP_HALF, y + tp.TAP_STRIP_HALF) for y in (low, high)]
+        dv.tap_ring(cell, box(left, low, right, high), "p", strip=RING_STRIP, bottom=False, top=False, skip=taps)
 
     # draw the NWell and ntap ring of the PMOS group
     ntap = box(NTAP_RING[0], NTAP_RING[1], pmos_right() + 0.25 + RING_STRIP, NTAP_RING[2])
     add(cell, "NWell", ntap.enlarged(NWELL_OVER_TAP, NWELL_OVER_TAP))
-    tp.draw_ntap_ring(cell, ntap, strip=RING_STRIP)
+    dv.tap_ring(cell, ntap, "n", strip=RING_STRIP, corners=True)
     return ntap
 
 
@@ -318,16 +265,6 @@ def mirror(cell):
     return row, drains
 
 
-def trim(cell, row, k, metal, contacts):
-    """Keep a strip's Metal1 over the range metal only, with new contacts over the range contacts."""
-    column = box(row.strip_x(k) - 0.10, row.y - 0.01, row.strip_x(k) + 0.10, row.top + 0.01)
-    erase(cell, "Cont", [column])
-    erase(cell, "Metal1", [column])
-    add(cell, "Metal1", row.strip_metal(k, *metal))
-    area = box(row.strip_x(k) - CUT / 2, contacts[0], row.strip_x(k) + CUT / 2, contacts[1])
-    tp.cut_array(cell, "Cont", area, tp.CONT)
-
-
 def pair(cell):
     """Input pair with its dummies, A gates (INP) tied below and B gates (INN) above."""
     row = Row(PAIR_X, PAIR_Y, PAIR["l"], PAIR["finger"], len(PAIR_GATES))
@@ -350,20 +287,20 @@ def pair(cell):
     top_tie = (row.top + 0.18, row.top + 0.47)
     high, low = STRAP_Y["DL"] - 0.35, STRAP_Y["DR"] + 0.35
     for strip in nets["DL"]:
-        trim(cell, row, strip, (high, row.top), (high + 0.05, row.top - 0.07))
+        dv.trim_strip(cell, row, strip, (high, row.top), (high + 0.05, row.top - 0.07))
     for strip in nets["DR"]:
-        trim(cell, row, strip, (row.y, low), (row.y + 0.07, low - 0.05))
+        dv.trim_strip(cell, row, strip, (row.y, low), (row.y + 0.07, low - 0.05))
     for strip in nets["TAIL1"]:
         if strip == 0:
             continue
         if strip == 1:
-            trim(cell, row, strip, (bottom_tie[0], TAIL_VIA[1] - 0.10), (row.y + 0.07, TAIL_VIA[1] - 0.15))
+            dv.trim_strip(cell, row, strip, (bottom_tie[0], TAIL_VIA[1] - 0.10), (row.y + 0.07, TAIL_VIA[1] - 0.15))
         elif strip == last - 1:
-            trim(cell, row, strip, (TAIL_VIA[0] - 0.30, top_tie[1]), (TAIL_VIA[0] - 0.25, row.top - 0.07))
+            dv.trim_strip(cell, row, strip, (TAIL_VIA[0] - 0.30, top_tie[1]), (TAIL_VIA[0] - 0.25, row.top - 0.07))
         elif strip == last:
-            trim(cell, row, strip, (row.top - 0.33, top_tie[1]), (row.top - 0.28, row.top - 0.07))
+            dv.trim_strip(cell, row, strip, (row.top - 0.33, top_tie[1]), (row.top - 0.28, row.top - 0.07))
         else:
-            trim(cell, row, strip, (TAIL_VIA[0] - 0.30, TAIL_VIA[0] + 0.30), (TAIL_VIA[0] - 0.25, TAIL_VIA[0] + 0.25))
+            dv.trim_strip(cell, row, strip, (TAIL_VIA[0] - 0.30, TAIL_VIA[0] + 0.30), (TAIL_VIA[0] - 0.25, TAIL_VIA[0] + 0.25))
 
     # join the A gates below and the B gates above
     a_gates = [k for k, kind in enumerate(PAIR_GATES) if kind == "A"]
@@ -413,22 +350,15 @@ def gate_bar_metal(row, gates, side):
     return box(row.gate_x(gates[0]) - 0.13, low, row.gate_x(gates[-1]) + 0.13, high)
 
 
-def gate_pad(cell, x, y):
-    """Contacted poly pad on the left end of a gate that runs along x from x."""
-    add(cell, "GatPoly", box(x - 0.52, y - 0.15, x - 0.07, y + 0.15))
-    contact(cell, x - 0.37, y)
-
-
 def second_stage(cell):
     """XM3 and XM4 on one diffusion turned on its side."""
-    length, finger = SECOND["l"], SECOND["finger"]
-    place_sideways(cell, "nmos", SECOND_X, SECOND_Y, length, finger, 2)
-    strips = {net: sideways_strip_y(SECOND_Y, length, k) for k, net in enumerate(SECOND_STRIPS)}
-    gates = {net: sideways_gate_y(SECOND_Y, length, k) for k, net in enumerate(SECOND_GATES)}
+    mos = dv.SidewaysMos(cell, "nmos", SECOND_X, SECOND_Y, SECOND["l"], SECOND["finger"], 2)
+    strips = {net: mos.strip_y(k) for k, net in enumerate(SECOND_STRIPS)}
+    gates = {net: mos.gate_y(k) for k, net in enumerate(SECOND_GATES)}
 
     # contact the gates on the left
     for net, y in gates.items():
-        gate_pad(cell, SECOND_X, y)
+        dv.gate_pad(cell, SECOND_X, y)
         via1(cell, GATE_PAD_X, y, m1=(0.33, PAD))
         vwire(cell, "Metal2", GATE_PAD_X, STRAP_Y[net], y)
 
@@ -442,13 +372,13 @@ def second_stage(cell):
 
 def output_nmos(cell, strips):
     """XMN turned on its side under the second stage, gated from the O strip above it."""
-    length, finger = OUTPUT_N["l"], OUTPUT_N["finger"]
-    place_sideways(cell, "nmos", OUTPUT_N_X, OUTPUT_N_Y, length, finger, 1)
-    own = {net: sideways_strip_y(OUTPUT_N_Y, length, k) for k, net in enumerate(OUTPUT_N_STRIPS)}
-    gate = sideways_gate_y(OUTPUT_N_Y, length, 0)
+    finger = OUTPUT_N["finger"]
+    mos = dv.SidewaysMos(cell, "nmos", OUTPUT_N_X, OUTPUT_N_Y, OUTPUT_N["l"], finger, 1)
+    own = {net: mos.strip_y(k) for k, net in enumerate(OUTPUT_N_STRIPS)}
+    gate = mos.gate_y(0)
 
     # tie the gate pad up to O
-    gate_pad(cell, OUTPUT_N_X, gate)
+    dv.gate_pad(cell, OUTPUT_N_X, gate)
     pad_x = OUTPUT_N_X - 0.37
     add(cell, "Metal1", box(pad_x - PAD / 2, gate - PAD / 2, pad_x + PAD / 2, strips["O"] + 0.08))
 
@@ -475,11 +405,11 @@ def pmos_group(cell, ring):
     split = {"XM5": 10.95, "XM6": 11.95}
     for name in ("XM5", "XM6"):
         row = rows[name]
-        trim(cell, row, 0, (split[name], row.top), (split[name] + 0.05, row.top - 0.07))
-    trim(cell, xm5, 1, (xm5.y, split["XM5"] - 0.20), (xm5.y + 0.07, split["XM5"] - 0.25))
-    trim(cell, xm6, 1, (xm6.y, split["XM6"] - 0.20), (xm6.y + 0.07, split["XM6"] - 0.25))
+        dv.trim_strip(cell, row, 0, (split[name], row.top), (split[name] + 0.05, row.top - 0.07))
+    dv.trim_strip(cell, xm5, 1, (xm5.y, split["XM5"] - 0.20), (xm5.y + 0.07, split["XM5"] - 0.25))
+    dv.trim_strip(cell, xm6, 1, (xm6.y, split["XM6"] - 0.20), (xm6.y + 0.07, split["XM6"] - 0.25))
     for strip in (0, 1):
-        trim(cell, xmp, strip, (xmp.y, xmp.y + 0.60), (xmp.y + 0.07, xmp.y + 0.55))
+        dv.trim_strip(cell, xmp, strip, (xmp.y, xmp.y + 0.60), (xmp.y + 0.07, xmp.y + 0.55))
 
     # Cover the group with one pSD, because the gaps between islands are
     # narrower than pSD.b.
@@ -516,7 +446,8 @@ def resistor(cell, y, head_x):
     """Horizontal rppd body whose right head is centred on head_x; returns both head centres."""
     right = snap(head_x - RPPD_HEAD)
     left = snap(right - RPPD["l"])
-    copy_pcell(cell, "rppd", {"w": RPPD["w"], "l": RPPD["l"], "b": 0}, db.DTrans(1, False, right, y))
+    params = {"w": f"{RPPD['w']:.4g}u", "l": f"{RPPD['l']:.4g}u", "b": 0}
+    dv.copy_pcell(cell, "rppd", params, right, y, rotation=1)
     centre = snap(y + RPPD["w"] / 2)
     return (snap(left - RPPD_HEAD), centre), (head_x, centre)
 

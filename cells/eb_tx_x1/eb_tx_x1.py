@@ -25,11 +25,8 @@ CENTRE = WIDTH / 2
 # bottom Metal1 rail; the tail and the sink use their own Metal5 stacks.
 RAIL_CURRENT_MA = 0.10
 
-# rail stubs and their stacks up to Metal5 on both sides
+# rail stubs, stacked up to Metal5 on both sides
 STUB = 1.30
-EDGE_STACK = (0.35, 1.15)
-STACK_HALF = 0.40
-STRAP_HALF = 0.80
 
 # guard rings and wells
 RING_X = 1.60
@@ -121,7 +118,8 @@ def drop(cell, x, y, bottom="Metal1", top="Metal3", half=0.15):
 
 
 def supply_stack(cell, x, y):
-    area = db.DBox(snap(x - STACK_HALF), snap(y - STACK_HALF), snap(x + STACK_HALF), snap(y + STACK_HALF))
+    half = dv.STACK_HALF
+    area = db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half))
     return dv.via(cell, area, "Metal2", "Metal5")
 
 
@@ -141,22 +139,11 @@ def xs(mos, strips):
 
 
 def draw_edges(cell, rails):
-    """Stack each rail stub up to its full-width Metal5 strap."""
-    cuts = None
-    for y, net in rails:
-        if y == 0:
-            low, high, strap = 0.0, 2 * STACK_HALF - 0.2, (0.0, STRAP_HALF)
-        elif abs(y - HEIGHT) < 1e-6:
-            low, high, strap = HEIGHT - 2 * STACK_HALF + 0.2, HEIGHT, (HEIGHT - STRAP_HALF, HEIGHT)
-        else:
-            low, high, strap = y - STACK_HALF, y + STACK_HALF, (y - STRAP_HALF, y + STRAP_HALF)
-        stack = db.DBox(EDGE_STACK[0], snap(low), EDGE_STACK[1], snap(high))
-        for area in (stack, mirrored(stack)):
-            placed = dv.via(cell, area, "Metal1", "Metal5")
-            cuts = placed if cuts is None else min(cuts, placed)
-        dv.add_pin(cell, "Metal5", db.DBox(0, snap(strap[0]), WIDTH, snap(strap[1])), net)
+    """Stack each rail stub up to its full-width Metal5 strap, and tie the rings to the stubs."""
+    cuts = dv.rail_stacks(cell, rails, WIDTH)
 
-        # tie each ring to the stubs of its own net
+    # tie each ring to the stubs of its own net
+    for y, net in rails:
         inside_p = PBOT_Y < y < PTOP_Y + dv.TAP_WIDTH
         inside_n = 0 < y < NTOP_Y + dv.TAP_WIDTH
         if (net == "VDD" and inside_p) or (net == "VSS" and inside_n):
@@ -318,13 +305,7 @@ def draw_supplies(cell, rails):
     spines = [(x, "VSS") for x in VSS_SPINES] + [(x, "VDD") for x in VDD_SPINES]
     spines = [(at, net) for x, net in spines for at in both(x)] + [(CENTRE, "VDD")]
     for x, net in spines:
-        dv.add(cell, "Metal4", db.DBox(snap(x - STACK_HALF), 0, snap(x + STACK_HALF), HEIGHT))
-        for y, rail in rails:
-            if rail != net:
-                continue
-            low, high = max(0.0, y - STRAP_HALF), min(HEIGHT, y + STRAP_HALF)
-            dv.cuts(cell, "Via4", db.DBox(snap(x - STACK_HALF + 0.05), snap(low + 0.05),
-                                          snap(x + STACK_HALF - 0.05), snap(high - 0.05)))
+        dv.supply_spine(cell, x, net, rails)
 
     for x in VSS_SPINES:
         for at in both(x):

@@ -1,4 +1,4 @@
-"""Device rows, straps and supply stacks for ebterm blocks."""
+"""Drawing helpers for ebterm cells."""
 
 import math
 
@@ -42,6 +42,12 @@ STRIP_METAL = (0.07, 0.23)
 GATE_OFFSET = 0.34
 PITCH_EXTRA = 0.38
 
+# block supplies: stacks from the rail stubs up to Metal5 straps, and the
+# Metal4 spines that join the straps of one net
+EDGE_STACK = (0.35, 1.15)
+STACK_HALF = 0.40
+STRAP_HALF = 0.80
+
 
 class LayoutError(ValueError):
     pass
@@ -57,7 +63,11 @@ add_pin = tp.add_pin
 
 
 def cuts(cell, name, area):
-    """As many cuts as fit in area, centred on the 5 nm grid; returns the count."""
+    """As many cuts as fit in area, centred on the 5 nm grid; returns the count.
+
+    Arrays larger than the rule's limit in both directions get the wider
+    array space in one direction. An area that holds no cut raises.
+    """
     rule = CUTS[name]
     size = rule["size"]
     if area.width() < size - 1e-9 or area.height() < size - 1e-9:
@@ -83,8 +93,10 @@ def cuts(cell, name, area):
         pitch = size + space
         while True:
             first = math.ceil((low + (span - (number - 1) * pitch - size) / 2) / GRID - 1e-6) * GRID
-            if number == 1 or first + (number - 1) * pitch + size <= low + span + 1e-9:
+            if first + (number - 1) * pitch + size <= low + span + 1e-9:
                 return first, number
+            if number == 1:
+                raise LayoutError(f"{name} area {area} holds no cut on the {GRID} um grid")
             number -= 1
 
     x0, columns = start(area.left, area.width(), columns, x_space)
@@ -113,13 +125,13 @@ def via(cell, area, bottom="Metal1", top="Metal2"):
     return total
 
 
-def copy_pcell(cell, name, params, x, y):
-    """Place a SG13_dev PCell at (x, y) as plain shapes in cell."""
+def copy_pcell(cell, name, params, x, y, rotation=0):
+    """Place a SG13_dev PCell at (x, y), turned by rotation quarter turns, as plain shapes in cell."""
     layout = cell.layout()
     pcell = layout.create_cell(name, "SG13_dev", params)
     if pcell is None:
         raise LayoutError(f"SG13_dev {name} PCell not found: set KLAYOUT_PATH to the kit's klayout folder")
-    trans = db.Trans(db.Vector(round(x / layout.dbu), round(y / layout.dbu)))
+    trans = db.Trans(rotation, False, db.Vector(round(x / layout.dbu), round(y / layout.dbu)))
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if (info.layer, info.datatype) in DROPPED:
@@ -148,15 +160,7 @@ class Mos:
         self.pitch = snap(length + PITCH_EXTRA)
         params = {"w": f"{finger * fingers:.4g}u", "l": f"{length:.4g}u", "ng": fingers}
         pcell = copy_pcell(cell, kind, params, self.x, self.y)
-        self.check(pcell)
-
-    def check(self, pcell):
-        """Stop when the PCell's diffusion is not where the strip arithmetic puts it."""
-        layout = pcell.layout()
-        activ = db.Region(pcell.begin_shapes_rec(layer(layout, "Activ"))).merged().bbox().to_dtype(layout.dbu)
-        expected = db.DBox(0, 0, self.fingers * self.pitch + STRIP_WIDTH, self.finger)
-        if abs(activ.width() - expected.width()) > 1e-6 or abs(activ.height() - expected.height()) > 1e-6:
-            raise LayoutError(f"{self.kind} PCell diffusion {activ} differs from the expected {expected}")
+        check_diffusion(pcell, kind, self.pitch, finger, fingers)
 
     @property
     def width(self):
@@ -194,6 +198,97 @@ class Mos:
         if side == "top":
             return snap(self.top + band[0]), snap(self.top + band[1])
         return snap(self.bottom - band[1]), snap(self.bottom - band[0])
+
+
+def check_diffusion(pcell, kind, pitch, finger, fingers):
+    """Stop when a MOS PCell's diffusion is not where the strip arithmetic puts it."""
+    layout = pcell.layout()
+    activ = db.Region(pcell.begin_shapes_rec(layer(layout, "Activ"))).merged().bbox().to_dtype(layout.dbu)
+    expected = db.DBox(0, 0, fingers * pitch + STRIP_WIDTH, finger)
+    if abs(activ.width() - expected.width()) > 1e-6 or abs(activ.height() - expected.height()) > 1e-6:
+        raise LayoutError(f"{kind} PCell diffusion {activ} differs from the expected {expected}")
+
+
+class SidewaysMos:
+    """A kit nmos or pmos PCell turned by 90 degrees.
+
+    The fingers run along x from x to x + finger, and the source and drain
+    strips are stacked up from y.
+    """
+
+    def __init__(self, cell, kind, x, y, length, finger, fingers):
+        if kind not in ("nmos", "pmos"):
+            raise LayoutError(f"unknown MOS kind {kind}")
+        if finger > 10.0 + 1e-9:
+            raise LayoutError(f"{finger:g} um fingers are wider than 10 um")
+        self.kind = kind
+        self.x = snap(x)
+        self.y = snap(y)
+        self.length = length
+        self.finger = finger
+        self.fingers = fingers
+        self.pitch = snap(length + PITCH_EXTRA)
+        params = {"w": f"{finger * fingers:.4g}u", "l": f"{length:.4g}u", "ng": fingers}
+        pcell = copy_pcell(cell, kind, params, self.x + finger, self.y, rotation=1)
+        check_diffusion(pcell, kind, self.pitch, finger, fingers)
+
+    @property
+    def left(self):
+        return self.x
+
+    @property
+    def right(self):
+        return snap(self.x + self.finger)
+
+    @property
+    def bottom(self):
+        return self.y
+
+    @property
+    def top(self):
+        return snap(self.y + self.fingers * self.pitch + STRIP_WIDTH)
+
+    def strip_y(self, k):
+        return snap(self.y + k * self.pitch + STRIP_WIDTH / 2)
+
+    def gate_y(self, k):
+        return snap(self.y + k * self.pitch + GATE_OFFSET + self.length / 2)
+
+
+def gate_pad(cell, x, y):
+    """Contacted poly pad on the left end of a gate that runs along x from x, centred on y."""
+    add(cell, "GatPoly", db.DBox(snap(x - 0.52), snap(y - 0.15), snap(x - 0.07), snap(y + 0.15)))
+    centre = x - 0.37
+    add(cell, "Cont", db.DBox(snap(centre - 0.08), snap(y - 0.08), snap(centre + 0.08), snap(y + 0.08)))
+
+
+def erase(cell, name, areas):
+    """Remove everything on layer name inside the boxes in areas.
+
+    Note that what is left on the layer is put back as merged polygons, so
+    shapes drawn before the call no longer exist as separate boxes.
+    """
+    index = layer(cell.layout(), name)
+    dbu = cell.layout().dbu
+    kept = db.Region(cell.shapes(index)) - db.Region([area.to_itype(dbu) for area in areas])
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(kept)
+
+
+def trim_strip(cell, mos, k, metal, contacts):
+    """Keep strip k's Metal1 over the y range metal only, with new contacts over the y range contacts.
+
+    Use it to keep the Metal1 of neighbouring strips from running side by
+    side along the whole finger. The diffusion itself is left as it is.
+    """
+    x = mos.strip_x(k)
+    column = db.DBox(snap(x - 0.10), snap(mos.bottom - 0.01), snap(x + 0.10), snap(mos.top + 0.01))
+    erase(cell, "Cont", [column])
+    erase(cell, "Metal1", [column])
+    half = (STRIP_METAL[1] - STRIP_METAL[0]) / 2
+    add(cell, "Metal1", db.DBox(snap(x - half), snap(metal[0]), snap(x + half), snap(metal[1])))
+    size = CUTS["Cont"]["size"]
+    cuts(cell, "Cont", db.DBox(snap(x - size / 2), snap(contacts[0]), snap(x + size / 2), snap(contacts[1])))
 
 
 def gate_bar(cell, gates, side="top", metal_left=None, metal_right=None):
@@ -264,40 +359,66 @@ def tap_strip(cell, area, kind):
     add(cell, "Metal1", area)
 
 
-def tap_ring(cell, outer, kind, strip=TAP_WIDTH, rows=(), bottom=True, top=True, skip=()):
-    """Tap ring inside outer, with extra strips across it at the y ranges in rows.
+def free_spans(low, high, blocked):
+    """The parts of low to high that no (start, end) range in blocked covers."""
+    spans = []
+    for start, end in sorted(blocked):
+        if start > low:
+            spans.append((low, min(start, high)))
+        low = max(low, end)
+    if high > low:
+        spans.append((low, high))
+    return [(start, end) for start, end in spans if end > start]
 
-    Contacts go into the sides only between the strips, and into the strips
-    only between the sides, so that no two cuts overlap where they meet.
-    The y ranges in skip are kept free of side contacts as well, for a
-    strip that something else draws across the ring.
+
+def tap_ring(cell, outer, kind, strip=TAP_WIDTH, rows=(), bottom=True, top=True, skip=(), gaps=(),
+             corners=False):
+    """Substrate (kind "p") or well (kind "n") tap ring inside outer.
+
+    rows      y ranges of extra strips drawn across the ring
+    bottom    draw the bottom strip (leave it out where a rail tap strip closes the ring)
+    top       draw the top strip
+    skip      y ranges where the sides get no contacts, for strips that
+              something else draws across the ring
+    gaps      y ranges where the sides keep their Activ but get neither
+              Metal1 nor contacts, where a rail of another net crosses
+    corners   contact the strips along their whole length, corners included
+
+    Side contacts keep a contact space from the strips and from the skip
+    ranges. Without corners the strips are contacted only between the
+    sides, so that no two cuts meet where a strip crosses a side.
     """
+    rule = CUTS["Cont"]
+    enclosure = rule["enclosure"]
     across = list(rows)
     if bottom:
         across.append((outer.bottom, outer.bottom + strip))
     if top:
         across.append((outer.top - strip, outer.top))
-    clear = CUTS["Cont"]["space"]
+    clear = rule["space"] - enclosure if corners else rule["space"]
+    blocked = [(low - clear, high + clear) for low, high in across + list(skip)] + list(gaps)
+
+    # sides, open over the gaps
     for left in (outer.left, outer.right - strip):
         side = db.DBox(left, outer.bottom, left + strip, outer.top)
         add(cell, "Activ", side)
         if kind == "p":
             add(cell, "pSD", side.enlarged(tp.PSD_OVER_ACTIV, tp.PSD_OVER_ACTIV))
-        add(cell, "Metal1", side)
-        low = outer.bottom
-        for start, end in sorted(across + list(skip)) + [(outer.top, outer.top)]:
-            high = start - clear
-            if high - low >= CUTS["Cont"]["size"] + 2 * CUTS["Cont"]["enclosure"]:
-                cuts(cell, "Cont", db.DBox(left, low, left + strip, high).enlarged(-0.07, -0.07))
-            low = max(low, end + clear)
+        for low, high in free_spans(outer.bottom, outer.top, gaps):
+            add(cell, "Metal1", db.DBox(left, low, left + strip, high))
+        for low, high in free_spans(outer.bottom, outer.top, blocked):
+            if high - low >= rule["size"] + 2 * enclosure:
+                cuts(cell, "Cont", db.DBox(left, low, left + strip, high).enlarged(-enclosure, -enclosure))
+
+    # strips across
     for low, high in across:
         piece = db.DBox(outer.left, low, outer.right, high)
         add(cell, "Activ", piece)
         if kind == "p":
             add(cell, "pSD", piece.enlarged(tp.PSD_OVER_ACTIV, tp.PSD_OVER_ACTIV))
         add(cell, "Metal1", piece)
-        inner = db.DBox(outer.left + strip + clear, low, outer.right - strip - clear, high)
-        cuts(cell, "Cont", inner.enlarged(-0.07, -0.07))
+        inner = piece if corners else db.DBox(outer.left + strip + clear, low, outer.right - strip - clear, high)
+        cuts(cell, "Cont", inner.enlarged(-enclosure, -enclosure))
 
 
 def rppd(cell, x, y, width, length):
@@ -307,6 +428,33 @@ def rppd(cell, x, y, width, length):
     low = db.DBox(snap(x + 0.02), snap(y - 0.43), snap(x + width - 0.02), snap(y - 0.13))
     high = db.DBox(snap(x + 0.02), snap(y + length + 0.13), snap(x + width - 0.02), snap(y + length + 0.43))
     return low, high
+
+
+def row_frame(cell, width, heights=1, rail_taps=True):
+    """Boundary, full-width Metal1 rails with their labels, and ptap strips under the VSS rails."""
+    tp.check_width(width)
+    height = heights * tp.SITE_HEIGHT
+    tp.check_height(height)
+    add(cell, "prBoundary", tp.box(0, 0, width, height))
+
+    # rails: VSS on every template edge, VDD in every middle
+    half = tp.RAIL_WIDTH / 2
+    for row in range(heights + 1):
+        y = row * tp.SITE_HEIGHT
+        add_pin(cell, "Metal1", tp.box(0, y - half, width, y + half), "VSS")
+        if rail_taps:
+            tap_strip(cell, tp.box(0, y - tp.TAP_STRIP_HALF, width, y + tp.TAP_STRIP_HALF), "p")
+    for row in range(heights):
+        y = row * tp.SITE_HEIGHT + tp.VDD_RAIL
+        add_pin(cell, "Metal1", tp.box(0, y - half, width, y + half), "VDD")
+    return height
+
+
+def nwell_bands(cell, width, heights=1):
+    """NWell band around each VDD rail, for cells with PMOS."""
+    for row in range(heights):
+        y = row * tp.SITE_HEIGHT + tp.VDD_RAIL
+        add(cell, "NWell", tp.box(0, y - tp.NWELL_HALF_HEIGHT, width, y + tp.NWELL_HALF_HEIGHT))
 
 
 def block_frame(cell, width, heights, stub):
@@ -333,3 +481,38 @@ def block_frame(cell, width, heights, stub):
         for left, right in ((0, stub), (width - stub, width)):
             add_pin(cell, "Metal1", tp.box(left, y - half, right, y + half), net)
     return rails
+
+
+def rail_stacks(cell, rails, width, edge=EDGE_STACK):
+    """Stack each rail stub of a block_frame up to a full-width Metal5 strap on its rail line.
+
+    The stacks sit between x = edge[0] and edge[1] from both sides. Returns
+    the fewest cuts in any one stack level, for check_rail_current.
+    """
+    height = rails[-1][0]
+    fewest = None
+    for y, net in rails:
+        if y == 0:
+            low, high, strap = 0.0, 2 * STACK_HALF - 0.2, (0.0, STRAP_HALF)
+        elif abs(y - height) < 1e-6:
+            low, high, strap = height - 2 * STACK_HALF + 0.2, height, (height - STRAP_HALF, height)
+        else:
+            low, high, strap = y - STACK_HALF, y + STACK_HALF, (y - STRAP_HALF, y + STRAP_HALF)
+        for left, right in ((edge[0], edge[1]), (width - edge[1], width - edge[0])):
+            stack = db.DBox(snap(left), snap(low), snap(right), snap(high))
+            placed = via(cell, stack, "Metal1", "Metal5")
+            fewest = placed if fewest is None else min(fewest, placed)
+        add_pin(cell, "Metal5", db.DBox(0, snap(strap[0]), snap(width), snap(strap[1])), net)
+    return fewest
+
+
+def supply_spine(cell, x, net, rails):
+    """Metal4 spine centred on x over the block's height, with Via4 up to every Metal5 strap of net."""
+    height = rails[-1][0]
+    add(cell, "Metal4", db.DBox(snap(x - STACK_HALF), 0, snap(x + STACK_HALF), snap(height)))
+    for y, rail in rails:
+        if rail != net:
+            continue
+        low, high = max(0.0, y - STRAP_HALF), min(height, y + STRAP_HALF)
+        cuts(cell, "Via4", db.DBox(snap(x - STACK_HALF + 0.05), snap(low + 0.05),
+                                   snap(x + STACK_HALF - 0.05), snap(high - 0.05)))

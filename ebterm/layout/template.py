@@ -1,4 +1,4 @@
-"""ebterm cell template: site, rails, wells, guard rings and the bias track."""
+"""ebterm cell template: site, rails, wells, layers and pin tracks."""
 
 import math
 import os
@@ -62,10 +62,7 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# cut rules: size, space, enclosure by the lower and the upper layer
-CONT = {"size": 0.16, "space": 0.18, "below": 0.07, "above": 0.05}
-VIA1 = {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05}
-VIA2 = {"size": 0.19, "space": 0.22, "below": 0.05, "above": 0.05}
+# pSD over the Activ of tap strips
 PSD_OVER_ACTIV = 0.03
 
 
@@ -160,143 +157,12 @@ def add_box(cell, name, shape):
     cell.shapes(layer(cell.layout(), name)).insert(shape)
 
 
-def cut_array(cell, name, area, rule):
-    """Fill area with as many cuts as fit at the rule's pitch, centred."""
-    size, space = rule["size"], rule["space"]
-    pitch = size + space
-    columns = int((area.width() - size) / pitch + 1e-9) + 1
-    rows = int((area.height() - size) / pitch + 1e-9) + 1
-    if area.width() < size - 1e-9 or area.height() < size - 1e-9:
-        raise TemplateError(f"{name} area {area} is smaller than one cut")
-    # centre the array, then move it up onto the kit's 5 nm grid; drop a
-    # column or row where that move would push the last cut out
-    grid = 0.005
-
-    def start(low, span, count):
-        first = math.ceil((low + (span - (count - 1) * pitch - size) / 2) / grid - 1e-6) * grid
-        while count > 1 and first + (count - 1) * pitch + size > low + span + 1e-9:
-            count -= 1
-            first = math.ceil((low + (span - (count - 1) * pitch - size) / 2) / grid - 1e-6) * grid
-        if first + size > low + span + 1e-9:
-            raise TemplateError(f"{name} area {area} holds no cut on the {grid} um grid")
-        return first, count
-
-    x0, columns = start(area.left, area.width(), columns)
-    y0, rows = start(area.bottom, area.height(), rows)
-    for column in range(columns):
-        for row in range(rows):
-            x = x0 + column * pitch
-            y = y0 + row * pitch
-            add_box(cell, name, db.DBox(x, y, x + size, y + size))
-    return columns * rows
-
-
-def via_stack(cell, area, top="Metal2"):
-    """Via1 (and Via2 for Metal3) over area, with the metals enclosing them."""
-    cut_array(cell, "Via1", area.enlarged(-VIA1["below"], -VIA1["below"]), VIA1)
-    add_box(cell, "Metal1", area)
-    add_box(cell, "Metal2", area)
-    if top == "Metal3":
-        cut_array(cell, "Via2", area.enlarged(-VIA2["below"], -VIA2["below"]), VIA2)
-        add_box(cell, "Metal3", area)
-
-
 def add_pin(cell, name, shape, net):
     """Pin shape, drawing and label for a net on any metal up to Metal5."""
     add_box(cell, name, shape)
     add_box(cell, name + ".pin", shape)
     text = db.DText(net, db.DTrans(shape.center().x, shape.center().y))
     cell.shapes(layer(cell.layout(), name + ".text")).insert(text)
-
-
-def ptap_strip(cell, area, contacts=True):
-    """Activ in pSD tied through Cont to Metal1, a piece of the ptap1 ring."""
-    add_box(cell, "Activ", area)
-    add_box(cell, "pSD", area.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV))
-    if contacts:
-        inner = area.enlarged(-CONT["below"], -CONT["below"])
-        cut_array(cell, "Cont", inner, CONT)
-
-
-def draw_frame(cell, width, heights=1, rail_taps=True):
-    """Boundary, Metal1 rails with their labels, and ptap strips under the VSS rails."""
-    check_width(width)
-    height = heights * SITE_HEIGHT
-    check_height(height)
-    add_box(cell, "prBoundary", box(0, 0, width, height))
-
-    # rails: VSS on every template edge, VDD in every middle
-    half = RAIL_WIDTH / 2
-    for row in range(heights + 1):
-        y = row * SITE_HEIGHT
-        add_pin(cell, "Metal1", box(0, y - half, width, y + half), "VSS")
-        if rail_taps:
-            ptap_strip(cell, box(0, y - TAP_STRIP_HALF, width, y + TAP_STRIP_HALF))
-    for row in range(heights):
-        y = row * SITE_HEIGHT + VDD_RAIL
-        add_pin(cell, "Metal1", box(0, y - half, width, y + half), "VDD")
-    return height
-
-
-def draw_nwell_bands(cell, width, heights=1):
-    """NWell band around each VDD rail, for cells with PMOS."""
-    for row in range(heights):
-        y = row * SITE_HEIGHT + VDD_RAIL
-        add_box(cell, "NWell", box(0, y - NWELL_HALF_HEIGHT, width, y + NWELL_HALF_HEIGHT))
-
-
-def draw_ptap_ring(cell, outer, strip=0.36, gaps=(), rail_sides=False):
-    """ptap1 guard ring inside outer, tied to VSS on Metal1.
-
-    Activ is one closed loop.  On the left and right sides, Metal1 and
-    contacts are left out over each (y_low, y_high) band in gaps, where a
-    rail crosses the ring.  With rail_sides the bottom and top of the ring
-    are the tap strips that draw_frame puts under the VSS rails.
-    """
-    tap_ring(cell, outer, strip, gaps, rail_sides, implant="pSD")
-
-
-def draw_ntap_ring(cell, outer, strip=0.36, gaps=()):
-    """ntap1 guard ring inside outer, tied to VDD on Metal1.
-
-    The ring is Activ without pSD, so it must lie at least 0.24 um inside
-    NWell (NW.e).  It carries no nBuLay, unlike the kit's ntap1 PCell, which
-    must be at least 1 um wide for NBL.a.  gaps works as in draw_ptap_ring.
-    """
-    tap_ring(cell, outer, strip, gaps, rail_sides=False, implant=None)
-
-
-def tap_ring(cell, outer, strip, gaps, rail_sides, implant):
-    left = box(outer.left, outer.bottom, outer.left + strip, outer.top)
-    right = box(outer.right - strip, outer.bottom, outer.right, outer.top)
-    bottom = box(outer.left, outer.bottom, outer.right, outer.bottom + strip)
-    top = box(outer.left, outer.top - strip, outer.right, outer.top)
-    for side in (bottom, top):
-        if rail_sides:
-            continue
-        add_box(cell, "Activ", side)
-        if implant:
-            add_box(cell, implant, side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV))
-        cut_array(cell, "Cont", side.enlarged(-CONT["below"], -CONT["below"]), CONT)
-        add_box(cell, "Metal1", side)
-    # keep side contacts a contact space away from those of the bottom and top strips
-    clear = 0.0 if rail_sides else strip + CONT["space"] - CONT["below"]
-    for side in (left, right):
-        add_box(cell, "Activ", side)
-        if implant:
-            add_box(cell, implant, side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV))
-        pieces = [(side.bottom, side.top)]
-        for low, high in sorted(gaps):
-            piece_low, piece_high = pieces.pop()
-            pieces.append((piece_low, low))
-            pieces.append((high, piece_high))
-        for low, high in pieces:
-            contacts = (max(low, side.bottom + clear), min(high, side.top - clear))
-            if contacts[1] - contacts[0] < CONT["size"] + 2 * CONT["below"]:
-                continue
-            area = box(side.left, contacts[0], side.right, contacts[1])
-            cut_array(cell, "Cont", area.enlarged(-CONT["below"], -CONT["below"]), CONT)
-            add_box(cell, "Metal1", box(side.left, low, side.right, high))
 
 
 def write_gds(layout, name, out=None):
