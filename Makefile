@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-CELLS := eb_rterm_s eb_bias_ref eb_tx_x1 eb_rx_cmp
+CELLS := eb_rterm_s eb_bias_ref eb_tx_x1 eb_rx_cmp eb_predrv
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/cells/%.lef) build/lef/site/ebterm_site.lef
 
@@ -54,9 +54,13 @@ build/pictures/%.png: build/gds/%.gds ebterm/layout/picture.py
 
 lef: $(LEF)
 
+# row cells sit on the template site
+ROW_CELLS := eb_predrv
+$(ROW_CELLS:%=build/lef/cells/%.lef): LEF_FLAGS := --class CORE --site ebSite
+
 build/lef/cells/%.lef: build/gds/%.gds ebterm/layout/lef.py ebterm/layout/devices.py | $(SETUP)
 	@mkdir -p $(@D)
-	$(PYTHON) -m ebterm.layout.lef cell $< -o $@
+	$(PYTHON) -m ebterm.layout.lef cell $< -o $@ $(LEF_FLAGS)
 
 build/lef/site/ebterm_site.lef: ebterm/layout/lef.py ebterm/layout/template.py | $(SETUP)
 	@mkdir -p $(@D)

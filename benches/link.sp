@@ -26,7 +26,7 @@
 .csparam finish = {finish}
 
 * transmitter into the termination at the receiver input
-Xtx DP DN OUTP OUTN IBTX VCMB CMS VDDTX VSS eb_tx_x1
+Xtx DP DN DP DN OUTP OUTN IBTX VCMB CMS VDDTX VSS eb_tx_x1
 Xterm OUTP OUTN CT VDD VSS eb_rterm_s
 Xrx OUTP OUTN Y IBRX VDDRX VSS eb_rx_cmp
 CY Y VSS 5f

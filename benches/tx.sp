@@ -25,7 +25,7 @@
 .csparam start5 = {start5}
 .csparam finish = {finish}
 
-Xdut DP DN OUTP OUTN IBIAS VCMB CMS VDDTX VSS eb_tx_x1
+Xdut DP DN DP DN OUTP OUTN IBIAS VCMB CMS VDDTX VSS eb_tx_x1
 Xterm OUTP OUTN CT VDD VSS eb_rterm_s
 
 * bias reference, spare outputs into diode loads
@@ -237,11 +237,41 @@ if rate_gbps lt 1
   end
 end
 
+* common mode over whole bits, edges included, at 1 Gb/s and at the highest passing rate
+let vcm_wave = (v(OUTP) + v(OUTN)) / 2
+let highest = 0
+if rate_gbps gt 1
+  let highest = segment - 1
+end
+let edge_high = 0
+let edge_low = supply
+let pass = 0
+while pass lt 2
+  let chosen = 0
+  if pass eq 1
+    let chosen = highest
+  end
+  let first_index = floor((starts[chosen] + delay) / step + 0.5)
+  let last_index = first_index + floor(32 * uis[chosen] / step + 0.5)
+  let part = vcm_wave[first_index, last_index]
+  if vecmax(part) gt edge_high
+    let edge_high = vecmax(part)
+  end
+  if vecmin(part) lt edge_low
+    let edge_low = vecmin(part)
+  end
+  let pass = pass + 1
+end
+
 * print the figures
 let vcm_bit_mv = 1000 * vcm_high
 print vcm_bit_mv
 let vcm_bit_mv = 1000 * vcm_low
 print vcm_bit_mv
+let vcm_edge_mv = 1000 * edge_high
+print vcm_edge_mv
+let vcm_edge_mv = 1000 * edge_low
+print vcm_edge_mv
 print tpd_ps
 print rate_gbps
 print epb_pj

@@ -4,7 +4,7 @@
 .param gnd_shift = 0
 .param polarity = 1
 
-Xdut DP DN OUTP OUTN IBIAS VCMB CMS VDDTX VSSTX eb_tx_x1
+Xdut DP DN DP DN OUTP OUTN IBIAS VCMB CMS VDDTX VSSTX eb_tx_x1
 Xterm OUTP OUTN CT VDD VSS eb_rterm_s
 
 * bias reference, spare outputs into diode loads

@@ -68,7 +68,7 @@ P3_STRAPS = {"supply": (49.14, 56.70), "tail": (51.10, 53.00, 54.85)}
 # Metal3 columns on the left half, mirrored for the right
 TAIL_COLUMNS = (6.50, 11.00)
 PBIAS_COLUMN = 12.30
-DN_COLUMN = 17.50
+GATE_COLUMN = 17.50
 OUTP_COLUMN = 18.30
 WIDE = 0.30
 
@@ -81,7 +81,9 @@ P1_STACKS = (8.75,)
 # pins
 IBIAS_Y = tp.BIAS_TRACK_Y
 OUTP_PIN_Y = 40 * tp.TRACK
-DN_PIN_Y = 56 * tp.TRACK
+# The NMOS gate pin sits below the rail stacks at 22.68 um and the PMOS
+# gate pin above them; both keep clear of the PBIAS column.
+GATE_PIN_Y = {"nmos": 52 * tp.TRACK, "pmos": 56 * tp.TRACK}
 CMS_PIN_X = 42 * tp.SITE_WIDTH
 VCMB_PIN_X = 40 * tp.SITE_WIDTH
 PIN_LENGTH = 1.20
@@ -240,7 +242,7 @@ def draw_sink_row(cell):
     right = dv.Mos(cell, "nmos", switch.right + GAP, N2_Y, 0.5, FINGER, 14)
     widen_strips(cell, switch)
 
-    # gates: VCMB on the sink, DN and DP on the switch halves, dummies to the ring
+    # gates: VCMB on the sink, DN_NMOS and DP_NMOS on the switch halves, dummies to the ring
     sink_bars = [dv.gate_bar(cell, dv.gates(mos, 1, 12), "top") for mos in (left, right)]
     switch_bars = [dv.gate_bar(cell, dv.gates(switch, 0, 3), "top"),
                    dv.gate_bar(cell, dv.gates(switch, 4, 7), "top")]
@@ -266,7 +268,7 @@ def draw_switch_row(cell):
     right = dv.Mos(cell, "pmos", switch.right + GAP, P1_Y, 0.5, FINGER, 10)
     widen_strips(cell, switch)
 
-    # gates from below: PBIAS on the tail shares, DN and DP on the switches
+    # gates from below: PBIAS on the tail shares, DN_PMOS and DP_PMOS on the switches
     tail_bars = [dv.gate_bar(cell, dv.gates(mos, 1, 8), "bottom") for mos in (left, right)]
     switch_bars = [dv.gate_bar(cell, dv.gates(switch, 0, 7), "bottom"),
                    dv.gate_bar(cell, dv.gates(switch, 8, 15), "bottom")]
@@ -399,11 +401,12 @@ def build():
         for y in N2_STRAPS["out"] + P1_STRAPS["out"]:
             drop(top, at, y, "Metal2", "Metal3", half=WIDE)
 
-    # DN and DP: the NMOS and PMOS switch gates
-    for side, at in enumerate(both(DN_COLUMN)):
+    # switch gates: each bar to its own pin track
+    for side, at in enumerate(both(GATE_COLUMN)):
         low = nswitch_bars[side].center().y
         high = pswitch_bars[side].center().y
-        column(top, at, low - 0.145, high + 0.145)
+        column(top, at, GATE_PIN_Y["nmos"] - 0.15, low + 0.145)
+        column(top, at, GATE_PIN_Y["pmos"] - 0.15, high + 0.145)
         drop(top, at, low)
         drop(top, at, high)
 
@@ -426,16 +429,16 @@ def build():
     pins = []
     pins.append(("Metal3", db.DBox(0, snap(IBIAS_Y - 0.15), PIN_LENGTH, snap(IBIAS_Y + 0.15)), "IBIAS"))
     for side, (net_out, net_in) in enumerate((("OUTP", "DN"), ("OUTN", "DP"))):
-        out_line = db.DBox(0, snap(OUTP_PIN_Y - 0.15), snap(OUTP_COLUMN + WIDE), snap(OUTP_PIN_Y + 0.15))
-        in_line = db.DBox(0, snap(DN_PIN_Y - 0.15), snap(DN_COLUMN + 0.15), snap(DN_PIN_Y + 0.15))
-        out_pin = db.DBox(0, out_line.bottom, PIN_LENGTH, out_line.top)
-        in_pin = db.DBox(0, in_line.bottom, PIN_LENGTH, in_line.top)
-        if side == 1:
-            out_line, in_line, out_pin, in_pin = (mirrored(shape) for shape in (out_line, in_line, out_pin, in_pin))
-        dv.add(top, "Metal3", out_line)
-        dv.add(top, "Metal3", in_line)
-        pins.append(("Metal3", out_pin, net_out))
-        pins.append(("Metal3", in_pin, net_in))
+        lines = [(db.DBox(0, snap(OUTP_PIN_Y - 0.15), snap(OUTP_COLUMN + WIDE), snap(OUTP_PIN_Y + 0.15)), net_out)]
+        for kind, y in GATE_PIN_Y.items():
+            line = db.DBox(0, snap(y - 0.15), snap(GATE_COLUMN + 0.15), snap(y + 0.15))
+            lines.append((line, f"{net_in}_{kind.upper()}"))
+        for line, net in lines:
+            pin = db.DBox(0, line.bottom, PIN_LENGTH, line.top)
+            if side == 1:
+                line, pin = mirrored(line), mirrored(pin)
+            dv.add(top, "Metal3", line)
+            pins.append(("Metal3", pin, net))
 
     # CMS and VCMB at the bottom edge on Metal2
     cms_pin = db.DBox(snap(CMS_PIN_X - 0.15), 0, snap(CMS_PIN_X + 0.15), cms.top)

@@ -1,6 +1,6 @@
 * eb_tx_x1: current-steering H-bridge driver, 1 mA
 
-.subckt eb_tx_x1 DP DN OUTP OUTN IBIAS VCMB CMS VDD VSS
+.subckt eb_tx_x1 DP_PMOS DN_PMOS DP_NMOS DN_NMOS OUTP OUTN IBIAS VCMB CMS VDD VSS
 * bias input and mirror
 XNDIODE IBIAS IBIAS VSS VSS sg13_lv_nmos w=10e-6 l=4e-6 ng=1
 XNMIRROR PBIAS IBIAS VSS VSS sg13_lv_nmos w=10e-6 l=4e-6 ng=1
@@ -9,11 +9,11 @@ XPDIODE PBIAS PBIAS VDD VDD sg13_lv_pmos w=40e-6 l=0.5e-6 ng=4
 * tail source, 20 times the diode
 XPTAIL TAIL PBIAS VDD VDD sg13_lv_pmos w=800e-6 l=0.5e-6 ng=80
 
-* bridge switches, DP high steers the tail into OUTP
-XPSWP OUTP DN TAIL VDD sg13_lv_pmos w=80e-6 l=0.13e-6 ng=8
-XPSWN OUTN DP TAIL VDD sg13_lv_pmos w=80e-6 l=0.13e-6 ng=8
-XNSWP OUTP DN SINK VSS sg13_lv_nmos w=40e-6 l=0.13e-6 ng=4
-XNSWN OUTN DP SINK VSS sg13_lv_nmos w=40e-6 l=0.13e-6 ng=4
+* bridge switches, DP_PMOS and DP_NMOS high steer the tail into OUTP
+XPSWP OUTP DN_PMOS TAIL VDD sg13_lv_pmos w=80e-6 l=0.13e-6 ng=8
+XPSWN OUTN DP_PMOS TAIL VDD sg13_lv_pmos w=80e-6 l=0.13e-6 ng=8
+XNSWP OUTP DN_NMOS SINK VSS sg13_lv_nmos w=40e-6 l=0.13e-6 ng=4
+XNSWN OUTN DP_NMOS SINK VSS sg13_lv_nmos w=40e-6 l=0.13e-6 ng=4
 
 * common-mode sink
 XNSINK SINK VCMB VSS VSS sg13_lv_nmos w=240e-6 l=0.5e-6 ng=24

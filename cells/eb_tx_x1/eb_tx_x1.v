@@ -1,8 +1,10 @@
 // eb_tx_x1: current-steering H-bridge driver, 1 mA
 
-module eb_tx_x1 (DP, DN, OUTP, OUTN, IBIAS, VCMB, CMS, VDD, VSS);
-  input DP;
-  input DN;
+module eb_tx_x1 (DP_PMOS, DN_PMOS, DP_NMOS, DN_NMOS, OUTP, OUTN, IBIAS, VCMB, CMS, VDD, VSS);
+  input DP_PMOS;
+  input DN_PMOS;
+  input DP_NMOS;
+  input DN_NMOS;
   output OUTP;
   output OUTN;
   inout IBIAS;
@@ -11,6 +13,6 @@ module eb_tx_x1 (DP, DN, OUTP, OUTN, IBIAS, VCMB, CMS, VDD, VSS);
   inout VDD;
   inout VSS;
 
-  assign OUTP = DP;
-  assign OUTN = DN;
+  assign OUTP = DP_PMOS;
+  assign OUTN = DN_PMOS;
 endmodule

@@ -238,6 +238,40 @@ def draw_frame(cell, width, heights=1, rail_taps=True):
     return height
 
 
+def site_contacts(cell, area):
+    """Contacts centred on the site grid (x = 0.24 um + k x 0.48 um) inside area.
+
+    A row cell's taps are cut on this grid so that the contacts of abutted and
+    flipped neighbours land on the same places.
+    """
+    size = CONT["size"]
+    first = math.ceil((area.left + CONT["below"] + size / 2 - SITE_WIDTH / 2) / SITE_WIDTH - 1e-9)
+    count = 0
+    x = SITE_WIDTH / 2 + first * SITE_WIDTH
+    y = area.center().y
+    while x + size / 2 + CONT["below"] <= area.right + 1e-9:
+        add_box(cell, "Cont", db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+        count += 1
+        x += SITE_WIDTH
+    return count
+
+
+def draw_row_taps(cell, width):
+    """ptap strips under both VSS rails and an ntap strip under the VDD rail of a row cell.
+
+    The ntap strip keeps 0.24 um inside the NWell band, which ends at the
+    cell's sides, so draw_nwell_bands must be called as well.
+    """
+    for y in VSS_RAILS:
+        strip = box(0, y - TAP_STRIP_HALF, width, y + TAP_STRIP_HALF)
+        add_box(cell, "Activ", strip)
+        add_box(cell, "pSD", strip.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV))
+        site_contacts(cell, strip)
+    strip = box(0.24, VDD_RAIL - TAP_STRIP_HALF, width - 0.24, VDD_RAIL + TAP_STRIP_HALF)
+    add_box(cell, "Activ", strip)
+    site_contacts(cell, strip)
+
+
 def draw_nwell_bands(cell, width, heights=1):
     """NWell band around each VDD rail, for cells with PMOS."""
     for row in range(heights):
