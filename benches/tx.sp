@@ -1,4 +1,4 @@
-* tx: eb_tx_x1 data run, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
+* tx: eb_tx_x1 data run through eb_predrv, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
 
 * bit times, one 32-bit pattern at each rate in turn
 .param lead = 1n
@@ -25,7 +25,7 @@
 .csparam start5 = {start5}
 .csparam finish = {finish}
 
-Xdut DP DN DP DN OUTP OUTN IBIAS VCMB CMS VDDTX VSS eb_tx_x1
+Xdut DP_PMOS DN_PMOS DP_NMOS DN_NMOS OUTP OUTN IBIAS VCMB CMS VDDTX VSS eb_tx_x1
 Xterm OUTP OUTN CT VDD VSS eb_rterm_s
 
 * bias reference, spare outputs into diode loads
@@ -55,23 +55,21 @@ BDATA DATA 0 V = {vdd} * pwl(v(POS) - 32 * floor(v(POS) / 32),
 + 0,0, 0.05,1, 1,1, 1.05,0, 2,0, 2.05,1, 4,1, 4.05,0, 6,0, 6.05,1, 9,1, 9.05,0,
 + 12,0, 12.05,1, 16,1, 16.05,0, 20,0, 20.05,1, 21,1, 21.05,0, 23,0, 23.05,1,
 + 24,1, 24.05,0, 27,0, 27.05,1, 29,1, 29.05,0, 30,0, 30.05,1, 31,1, 31.05,0, 32,0)
-BDATAB DATAB 0 V = {vdd} - v(DATA)
 
-* kit inverters drive DP and DN
-XDRVP1 DPB DATA VDDDRV VSS sg13g2_inv_2
-XDRVP2 DP DPB VDDDRV VSS sg13g2_inv_8
-XDRVN1 DNB DATAB VDDDRV VSS sg13g2_inv_2
-XDRVN2 DN DNB VDDDRV VSS sg13g2_inv_8
+* the pre-driver drives the four switch gates
+Xpre DATA DP_PMOS DN_PMOS DP_NMOS DN_NMOS VDDDRV VSS eb_predrv
 
 .control
 * run all rates after a short lead-in
 let stop = finish + 1n
 tran 10p $&stop 0 10p
-linearize v(VDD) v(DATA) v(DP) v(DN) v(OUTP) v(OUTN) VDDTX#branch
+linearize v(VDD) v(DATA) v(DP_PMOS) v(DN_PMOS) v(DP_NMOS) v(DN_NMOS) v(OUTP) v(OUTN) VDDTX#branch
 set first = "$curplot"
 let step = 10p
 let supply = v(VDD)[0]
-let vin = v(DP) - v(DN)
+* The input is read where the sum of both pairs crosses, between the low
+* crossing of the PMOS pair and the high one of the NMOS pair.
+let vin = v(DP_PMOS) + v(DP_NMOS) - v(DN_PMOS) - v(DN_NMOS)
 let vdiff = v(OUTP) - v(OUTN)
 let swing = 2 * abs(vdiff[0])
 

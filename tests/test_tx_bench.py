@@ -12,7 +12,8 @@ LIMITS = os.path.join(ROOT, "signoff", "ebterm.limits.toml")
 BENCH_DC = os.path.join(ROOT, "benches", "tx_dc.sp")
 BENCH_DATA = os.path.join(ROOT, "benches", "tx.sp")
 SCHEMATIC = os.path.join(ROOT, "cells", "eb_tx_x1", "eb_tx_x1.spice")
-CELLS = [SCHEMATIC] + [os.path.join(ROOT, "cells", name, name + ".spice") for name in ("eb_rterm_s", "eb_bias_ref")]
+CELLS = [SCHEMATIC] + [os.path.join(ROOT, "cells", name, name + ".spice")
+                       for name in ("eb_rterm_s", "eb_bias_ref", "eb_predrv")]
 
 R_TERM_OHM = 100.0
 RZSPEC_OHM_UM = 35.0

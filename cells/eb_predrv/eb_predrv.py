@@ -41,6 +41,8 @@ PAD_HALF = 0.13
 COLUMN = (0.64, 3.10)
 P_VIA = (2.10, 2.50)
 STACK_HALF = 0.21
+# a shorter pad on a short drain strip would miss the 0.09 um2 that Metal1 needs
+PAD_MIN_HEIGHT = 0.35
 
 # devices in order along the row: name, fingers, NMOS finger, PMOS finger (um)
 # The TG column holds the pass gate in the lower row and the input inverter
@@ -50,15 +52,16 @@ STAGES = [
     ("K1", 2, 0.40, 0.50),
     ("S2", 6, 0.60, 1.20),
     ("K2", 2, 0.50, 1.00),
-    ("PP", 10, 0.36, 1.04),
+    ("PP", 10, 0.30, 1.10),
     ("PF", 12, 0.80, 1.10),
     ("NP", 6, 0.80, 0.85),
     ("NF", 10, 0.40, 1.04),
 ]
 PASS = (2, 0.50, 1.00)
-INVERTER = (2, 0.50, 1.00)
+INVERTER = (4, 0.50, 1.00)
 
 GAP = 1.20
+VSS_TIE = 0.30
 KEEPER_GAP = 2.20
 LEFT = 1.40
 RIGHT_MARGIN = 0.70
@@ -167,7 +170,7 @@ def sources_to_rails(row, mos, kind, strips):
 def drain_column(row, nmos, pmos, x, track):
     """Metal2 from an NMOS drain strip to a PMOS drain strip, with Via2 onto the output track."""
     n_low, n_high = row.span(nmos)
-    row.via1(x, n_low, n_high)
+    row.via1(x, min(n_low, n_high - PAD_MIN_HEIGHT), n_high)
     row.via1(x, *P_VIA)
     row.add("Metal2", x - PAD_HALF, COLUMN[0], x + PAD_HALF, COLUMN[1])
     row.via2(x, track)
@@ -299,6 +302,14 @@ def build():
     tp.draw_frame(top, width, rail_taps=False)
     tp.draw_nwell_bands(top, width)
     tp.draw_row_taps(top, width)
+
+    # tie the two VSS rails inside the cell on Metal2 at both ends
+    # Without the tie the upper row's sources reach VSS only through the
+    # substrate, about 47 kohm in the extracted netlist.
+    for x in (VSS_TIE, width - VSS_TIE):
+        dv.add(top, "Metal2", tp.box(x - 0.145, 0.015, x + 0.145, HEIGHT - 0.015))
+        for y in (0.115, HEIGHT - 0.115):
+            dv.cuts(top, "Via1", tp.box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
     for row in (lower, upper):
         row.add("pSD", 0, PSD[0], width, PSD[1])
     tp.check_rail_current(RAIL_CURRENT_MA)

@@ -4,8 +4,8 @@
 * input: the pass gate on the true side matches the inverter on the complement side
 XTGN T0 VDD A VSS sg13_lv_nmos w=1e-6 l=0.13e-6 ng=2
 XTGP T0 VSS A VDD sg13_lv_pmos w=2e-6 l=0.13e-6 ng=2
-XI0N C0 A VSS VSS sg13_lv_nmos w=1e-6 l=0.13e-6 ng=2
-XI0P C0 A VDD VDD sg13_lv_pmos w=2e-6 l=0.13e-6 ng=2
+XI0N C0 A VSS VSS sg13_lv_nmos w=2e-6 l=0.13e-6 ng=4
+XI0P C0 A VDD VDD sg13_lv_pmos w=4e-6 l=0.13e-6 ng=4
 
 * true chain
 XS1TN T1 T0 VSS VSS sg13_lv_nmos w=2e-6 l=0.13e-6 ng=4
@@ -30,10 +30,10 @@ XK2CN C2 T2 VSS VSS sg13_lv_nmos w=1e-6 l=0.13e-6 ng=2
 XK2CP C2 T2 VDD VDD sg13_lv_pmos w=2e-6 l=0.13e-6 ng=2
 
 * PMOS-switch pair: a weak pre-stage pull-down delays each rising output
-XPPTN PT T2 VSS VSS sg13_lv_nmos w=3.6e-6 l=0.13e-6 ng=10
-XPPTP PT T2 VDD VDD sg13_lv_pmos w=10.4e-6 l=0.13e-6 ng=10
-XPPCN PC C2 VSS VSS sg13_lv_nmos w=3.6e-6 l=0.13e-6 ng=10
-XPPCP PC C2 VDD VDD sg13_lv_pmos w=10.4e-6 l=0.13e-6 ng=10
+XPPTN PT T2 VSS VSS sg13_lv_nmos w=3e-6 l=0.13e-6 ng=10
+XPPTP PT T2 VDD VDD sg13_lv_pmos w=11e-6 l=0.13e-6 ng=10
+XPPCN PC C2 VSS VSS sg13_lv_nmos w=3e-6 l=0.13e-6 ng=10
+XPPCP PC C2 VDD VDD sg13_lv_pmos w=11e-6 l=0.13e-6 ng=10
 XPFTN DP_PMOS PT VSS VSS sg13_lv_nmos w=9.6e-6 l=0.13e-6 ng=12
 XPFTP DP_PMOS PT VDD VDD sg13_lv_pmos w=13.2e-6 l=0.13e-6 ng=12
 XPFCN DN_PMOS PC VSS VSS sg13_lv_nmos w=9.6e-6 l=0.13e-6 ng=12
