@@ -204,13 +204,17 @@ def test_post_runs_as_signoff_starts_it(tmp_path):
 
 # hand check against a second simulation
 
-IDEAL_LOAD = """* predrv_ideal: eb_predrv from a kit sg13g2_buf_4 into fixed capacitors in place of eb_tx_x1
+IDEAL_LOAD = """* predrv_ideal: eb_predrv from a kit sg13g2_buf_4 into the four switches of eb_tx_x1 held at fixed node voltages
 XBUF A DATA VDD VSS sg13g2_buf_4
 Xpre A DP_PMOS DN_PMOS DP_NMOS DN_NMOS VDD VSS eb_predrv
-CDPP DP_PMOS VSS 150f
-CDNP DN_PMOS VSS 150f
-CDPN DP_NMOS VSS 80f
-CDNN DN_NMOS VSS 80f
+* tail and sink at the bridge's node voltages at ss
+XPSWP OUT DN_PMOS TAIL VDD sg13_lv_pmos w=80e-6 l=0.13e-6 ng=8
+XPSWN OUT DP_PMOS TAIL VDD sg13_lv_pmos w=80e-6 l=0.13e-6 ng=8
+XNSWP OUT DN_NMOS SINK VSS sg13_lv_nmos w=40e-6 l=0.13e-6 ng=4
+XNSWN OUT DP_NMOS SINK VSS sg13_lv_nmos w=40e-6 l=0.13e-6 ng=4
+VTAIL TAIL 0 0.785
+VOUT OUT 0 0.6
+VSINK SINK 0 0.392
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VDATA DATA 0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0)
@@ -257,8 +261,8 @@ def schematic_runs(tmp_path_factory):
     edges = predrv.read_edges(predrv.read_waves(os.path.join(bench, "predrv.data")), corner["vdd"])
     read = predrv.figures(edges)
 
-    # run the pre-driver into fixed capacitors and read it by hand
-    print("eb_predrv into fixed capacitors at tt", flush=True)
+    # run the pre-driver into switches at fixed voltages and read it by hand
+    print("eb_predrv into switches at fixed voltages at tt", flush=True)
     ideal = tmp_path_factory.mktemp("ideal")
     ngspice.run(IDEAL_LOAD, str(ideal), corner, include=CELLS[:1] + [kit_stdcells()])
     hand = hand_crossings(os.path.join(ideal, "ideal.data"), corner["vdd"])
@@ -268,7 +272,7 @@ def schematic_runs(tmp_path_factory):
 def test_crossings_match_an_ideal_load_run(schematic_runs):
     _, _, read, (hand_p, hand_n) = schematic_runs
     print(f"bench {read['cross_p_pct']:.1f}% and {read['cross_n_pct']:.1f}%, "
-          f"fixed capacitors by hand {hand_p:.1f}% and {hand_n:.1f}%")
+          f"fixed switch voltages by hand {hand_p:.1f}% and {hand_n:.1f}%")
     assert hand_p < 50 < hand_n
     assert read["cross_p_pct"] == pytest.approx(hand_p, abs=HAND_TOLERANCE_PCT)
     assert read["cross_n_pct"] == pytest.approx(hand_n, abs=HAND_TOLERANCE_PCT)
