@@ -40,7 +40,7 @@ VDDKIT VDDKIT 0 {vdd}
 .csparam rise_at = {rise_at}
 .csparam fall_at = {fall_at}
 .csparam stop = {stop}
-VDATA DATA 0 pwl(0 0 {rise_at} 0 {rise_at + 20p} {vdd} {fall_at} {vdd} {fall_at + 20p} 0)
+VDATA DATA 0 dc 0 pwl(0 0 {rise_at} 0 {rise_at + 20p} {vdd} {fall_at} {vdd} {fall_at + 20p} 0)
 BDATAB DATAB 0 V = {vdd} - v(DATA)
 
 .control
@@ -78,21 +78,30 @@ let buffer_rise_ps = 1e12 * (rise_a - data_rise)
 let buffer_fall_ps = 1e12 * (fall_a - data_fall)
 print delay_rise_ps delay_fall_ps kit_delay_rise_ps kit_delay_fall_ps buffer_rise_ps buffer_fall_ps
 
-* supply energy of each edge, 0.1 ns before it to 1.5 ns after, less the leakage
+* supply energy of each edge, 0.1 ns before it to 1.5 ns after, less the current just before it
+* The current before an edge is taken off rather than the leakage, because the slow
+* common-mode stand-in still moves the switch nodes and so charges the gates a little.
 let before_rise = floor((rise_at - 0.1n) / step)
 let before_fall = floor((fall_at - 0.1n) / step)
 let span = floor(1.6n / step)
-let leak_low_na = -1e9 * VDDPRE#branch[before_rise]
-let leak_high_na = -1e9 * VDDPRE#branch[before_fall]
-let kit_leak_low_na = -1e9 * VDDKIT#branch[before_rise]
-let kit_leak_high_na = -1e9 * VDDKIT#branch[before_fall]
 let window = 1e12 * supply * step * span
-let energy_rise_pj = window * (mean(-VDDPRE#branch[before_rise, before_rise + span]) - 1e-9 * leak_low_na)
-let energy_fall_pj = window * (mean(-VDDPRE#branch[before_fall, before_fall + span]) - 1e-9 * leak_high_na)
-let kit_energy_rise_pj = window * (mean(-VDDKIT#branch[before_rise, before_rise + span]) - 1e-9 * kit_leak_low_na)
-let kit_energy_fall_pj = window * (mean(-VDDKIT#branch[before_fall, before_fall + span]) - 1e-9 * kit_leak_high_na)
-print leak_low_na leak_high_na kit_leak_low_na kit_leak_high_na
+let energy_rise_pj = window * mean(-VDDPRE#branch[before_rise, before_rise + span] + VDDPRE#branch[before_rise])
+let energy_fall_pj = window * mean(-VDDPRE#branch[before_fall, before_fall + span] + VDDPRE#branch[before_fall])
+let kit_energy_rise_pj = window * mean(-VDDKIT#branch[before_rise, before_rise + span] + VDDKIT#branch[before_rise])
+let kit_energy_fall_pj = window * mean(-VDDKIT#branch[before_fall, before_fall + span] + VDDKIT#branch[before_fall])
 print energy_rise_pj energy_fall_pj kit_energy_rise_pj kit_energy_fall_pj
+
+* leakage with the input held low and high, from operating points
+op
+let leak_low_na = -1e9 * VDDPRE#branch
+let kit_leak_low_na = -1e9 * VDDKIT#branch
+print leak_low_na kit_leak_low_na
+let high = v(VDD)
+alter VDATA = $&high
+op
+let leak_high_na = -1e9 * VDDPRE#branch
+let kit_leak_high_na = -1e9 * VDDKIT#branch
+print leak_high_na kit_leak_high_na
 .endc
 
 .end
