@@ -53,7 +53,7 @@ let step = 1p
 let supply = v(VDD)[0]
 let half = supply / 2
 
-* delay from the data edge to the last output through half the supply
+* delay to the last output through half the supply, from A for eb_predrv and from the data for the kit chains
 meas tran rise_a when v(A)=$&half rise=1
 meas tran fall_a when v(A)=$&half fall=1
 meas tran rise_pp when v(DP_PMOS)=$&half rise=1
@@ -70,13 +70,11 @@ meas tran fall_kp when v(KDP)=$&half fall=1
 meas tran rise_kn when v(KDN)=$&half rise=1
 let data_rise = rise_at + 10p
 let data_fall = fall_at + 10p
-let delay_rise_ps = 1e12 * (max(max(rise_pp, fall_pn), max(rise_np, fall_nn)) - data_rise)
-let delay_fall_ps = 1e12 * (max(max(fall_pp, rise_pn), max(fall_np, rise_nn)) - data_fall)
+let delay_rise_ps = 1e12 * (max(max(rise_pp, fall_pn), max(rise_np, fall_nn)) - rise_a)
+let delay_fall_ps = 1e12 * (max(max(fall_pp, rise_pn), max(fall_np, rise_nn)) - fall_a)
 let kit_delay_rise_ps = 1e12 * (max(rise_kp, fall_kn) - data_rise)
 let kit_delay_fall_ps = 1e12 * (max(fall_kp, rise_kn) - data_fall)
-let buffer_rise_ps = 1e12 * (rise_a - data_rise)
-let buffer_fall_ps = 1e12 * (fall_a - data_fall)
-print delay_rise_ps delay_fall_ps kit_delay_rise_ps kit_delay_fall_ps buffer_rise_ps buffer_fall_ps
+print delay_rise_ps delay_fall_ps kit_delay_rise_ps kit_delay_fall_ps
 
 * supply energy of each edge, 0.1 ns before it to 1.5 ns after, less the current just before it
 * The current before an edge is taken off rather than the leakage, because the slow

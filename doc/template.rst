@@ -67,6 +67,18 @@ Pins come from the pin-purpose shapes under each label, and all other Metal1 to 
 A block's Metal5 supply straps are written as VDD and VSS pins, so that a grid above can land on them.
 A label with no pin shape under it, a pin shape with no label, and a boundary off the site grid are errors.
 
+Row cells
+---------
+
+A row cell such as eb_predrv is one template height tall and holds two of the kit's rows, the upper one drawn as the mirror image of the lower one about the VDD rail.
+Call ``template.draw_frame(cell, width, rail_taps=False)`` and then ``template.draw_row_taps(cell, width)``, which draws the ptap strips under both VSS rails and an ntap strip under the VDD rail with their contacts on the site grid (x = 0.24 um + k x 0.48 um).
+The contacts of abutted and flipped neighbours then land on the same places, which the abutment check needs.
+The ntap strip stops 0.24 um short of each side, because the NWell band ends there.
+
+Tie the two VSS rails together inside the cell on Metal2, with the vias on Metal1 tabs at least 0.25 um inside the top and bottom edges to avoid the vias of the row above and below.
+Without the tie the upper row reaches VSS only through the substrate, which the extracted netlist gives as about 47 kohm.
+Generate the LEF with ``--class CORE --site ebSite``, which the Makefile does for every cell in ``ROW_CELLS``.
+
 Blocks without PMOS
 -------------------
 

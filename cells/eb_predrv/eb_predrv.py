@@ -306,10 +306,13 @@ def build():
     # tie the two VSS rails inside the cell on Metal2 at both ends
     # Without the tie the upper row's sources reach VSS only through the
     # substrate, about 47 kohm in the extracted netlist.
+    # The vias sit on Metal1 tabs off the rails, well inside the cell, so that
+    # they keep clear of the same vias in the row above or below.
     for x in (VSS_TIE, width - VSS_TIE):
-        dv.add(top, "Metal2", tp.box(x - 0.145, 0.015, x + 0.145, HEIGHT - 0.015))
-        for y in (0.115, HEIGHT - 0.115):
-            dv.cuts(top, "Via1", tp.box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        for row in (lower, upper):
+            row.add("Metal1", x - 0.15, 0.0, x + 0.15, 0.60)
+            row.via1(x, 0.25, 0.54)
+        dv.add(top, "Metal2", tp.box(x - 0.145, 0.25, x + 0.145, HEIGHT - 0.25))
     for row in (lower, upper):
         row.add("pSD", 0, PSD[0], width, PSD[1])
     tp.check_rail_current(RAIL_CURRENT_MA)

@@ -13,12 +13,14 @@ The GDS is built, never committed; LEF, Verilog, SPICE schematics and (once ther
 |---|---|---|---|---|
 | eb_rterm_s | block | 100 ohm differential termination, two straight rppd halves with centre tap | P, N, CT, VDD, VSS | drawn, signed off item by item |
 | eb_bias_ref | block | bias current reference with start-up, four 50 uA outputs | IOUT0 to IOUT3, VDD, VSS | drawn, signed off item by item |
-| eb_tx_x1 | block | H-bridge current-steering driver, 1 mA, with common-mode sense resistors | DP, DN, OUTP, OUTN, IBIAS, VCMB, CMS, VDD, VSS | drawn, signed off item by item; its benches close the common-mode loop with a clamped ideal stand-in until eb_cmfb is drawn |
+| eb_tx_x1 | block | H-bridge current-steering driver, 1 mA, with common-mode sense resistors | DP_PMOS, DN_PMOS, DP_NMOS, DN_NMOS, OUTP, OUTN, IBIAS, VCMB, CMS, VDD, VSS | drawn, signed off item by item; its benches close the common-mode loop with a clamped ideal stand-in until eb_cmfb is drawn |
 | eb_rx_cmp | block | continuous-time comparator, differential in, CMOS out | INP, INN, Y, IBIAS, VDD, VSS | drawn, signed off item by item |
+| eb_predrv | row | pre-driver, CMOS in, one complementary pair for the PMOS switches of eb_tx_x1 crossing low and one for its NMOS switches crossing high | A, DP_PMOS, DN_PMOS, DP_NMOS, DN_NMOS, VDD, VSS | drawn; its layout items pass, predrv_skew is open and the routed block and Liberty come later |
 
 These four are the central cells, and the link bench (`benches/link.sp`) joins them: every item of signoff that applies to them passes at tt and ss, and their rows are met on the extracted netlists.
 
-The other cells of the plan (eb_tx_x2, eb_predrv, eb_rx_hyst, eb_rterm_b, eb_cmfb, eb_tap_guard, eb_fill) are listed, with their reasons, in `signoff/pending`.
+The other cells of the plan (eb_tx_x2, eb_rx_hyst, eb_rterm_b, eb_cmfb, eb_tap_guard, eb_fill) are listed, with their reasons, in `signoff/pending`.
+The tx bench drives eb_tx_x1 through eb_predrv, and the link bench still drives it from kit inverters.
 Measured figures of every drawn cell, each with the run that made it, are in `doc/datasheet.rst`.
 
 ## Using the library
