@@ -30,7 +30,7 @@ BAR_Y = 1.74
 PSD = (1.78, 3.60)
 
 # Metal3 tracks on the 0.42 um grid; 1.68 um is the bias track and stays free
-LOCAL = 6 * tp.TRACK / 3
+LOCAL = 2 * tp.TRACK
 SECOND = 5 * tp.TRACK
 INPUT = 6 * tp.TRACK
 LONG = 7 * tp.TRACK
@@ -108,6 +108,9 @@ class Row:
         return shape
 
     def mos(self, kind, x, finger, fingers):
+        room = N_TOP - N_BOTTOM_LIMIT if kind == "nmos" else P_TOP_LIMIT - P_BOTTOM
+        if finger > room + 1e-9:
+            raise dv.LayoutError(f"{finger:g} um {kind} fingers do not fit the {room:.2f} um of a kit row")
         low = snap(N_TOP - finger) if kind == "nmos" else P_BOTTOM
         if self.upper:
             low = snap(HEIGHT - low - finger)
