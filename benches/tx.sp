@@ -1,4 +1,4 @@
-* tx: eb_tx_x1 data run, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
+* tx: eb_tx_x1 data run through eb_predrv, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
 
 * bit times, one 32-bit pattern at each rate in turn
 * Rates 1, 2, 3, 4, 5 and 6 Gb/s; 0.5 Gb/s runs only when 1 Gb/s fails.
@@ -30,7 +30,7 @@
 .csparam start6 = {start6}
 .csparam finish = {finish}
 
-Xdut DP DN OUTP OUTN IBIAS VCMB CMS VDDTX VSS eb_tx_x1
+Xdut DP_PMOS DN_PMOS DP_NMOS DN_NMOS OUTP OUTN IBIAS VCMB CMS VDDTX VSS eb_tx_x1
 Xterm OUTP OUTN CT VDD VSS eb_rterm_s
 
 * bias reference, spare outputs into diode loads
@@ -61,23 +61,21 @@ BDATA DATA 0 V = {vdd} * pwl(v(POS) - 32 * floor(v(POS) / 32),
 + 0,0, 0.05,1, 1,1, 1.05,0, 2,0, 2.05,1, 4,1, 4.05,0, 6,0, 6.05,1, 9,1, 9.05,0,
 + 12,0, 12.05,1, 16,1, 16.05,0, 20,0, 20.05,1, 21,1, 21.05,0, 23,0, 23.05,1,
 + 24,1, 24.05,0, 27,0, 27.05,1, 29,1, 29.05,0, 30,0, 30.05,1, 31,1, 31.05,0, 32,0)
-BDATAB DATAB 0 V = {vdd} - v(DATA)
 
-* kit inverters drive DP and DN
-XDRVP1 DPB DATA VDDDRV VSS sg13g2_inv_2
-XDRVP2 DP DPB VDDDRV VSS sg13g2_inv_8
-XDRVN1 DNB DATAB VDDDRV VSS sg13g2_inv_2
-XDRVN2 DN DNB VDDDRV VSS sg13g2_inv_8
+* the pre-driver drives the four switch gates
+Xpre DATA DP_PMOS DN_PMOS DP_NMOS DN_NMOS VDDDRV VSS eb_predrv
 
 .control
 * run all rates after a short lead-in
 let stop = finish + 1n
 tran 10p $&stop 0 10p
-linearize v(VDD) v(DATA) v(DP) v(DN) v(OUTP) v(OUTN) VDDTX#branch
+linearize v(VDD) v(DATA) v(DP_PMOS) v(DN_PMOS) v(DP_NMOS) v(DN_NMOS) v(OUTP) v(OUTN) VDDTX#branch
 set first = "$curplot"
 let step = 10p
 let supply = v(VDD)[0]
-let vin = v(DP) - v(DN)
+* The input is read where the sum of both pairs crosses, between the low
+* crossing of the PMOS pair and the high one of the NMOS pair.
+let vin = v(DP_PMOS) + v(DP_NMOS) - v(DN_PMOS) - v(DN_NMOS)
 let vdiff = v(OUTP) - v(OUTN)
 let swing = 2 * abs(vdiff[0])
 
@@ -251,11 +249,41 @@ if rate_gbps ge top
   echo "$&top Gb/s is the top of the bench's rate list, so the list and not the circuit sets the highest rate"
 end
 
+* common mode over whole bits, edges included, at 1 Gb/s and at the highest passing rate
+let vcm_wave = (v(OUTP) + v(OUTN)) / 2
+let highest = 0
+if rate_gbps gt 1
+  let highest = segment - 1
+end
+let edge_high = 0
+let edge_low = supply
+let pass = 0
+while pass lt 2
+  let chosen = 0
+  if pass eq 1
+    let chosen = highest
+  end
+  let first_index = floor((starts[chosen] + delay) / step + 0.5)
+  let last_index = first_index + floor(32 * uis[chosen] / step + 0.5)
+  let part = vcm_wave[first_index, last_index]
+  if vecmax(part) gt edge_high
+    let edge_high = vecmax(part)
+  end
+  if vecmin(part) lt edge_low
+    let edge_low = vecmin(part)
+  end
+  let pass = pass + 1
+end
+
 * print the figures
 let vcm_bit_mv = 1000 * vcm_high
 print vcm_bit_mv
 let vcm_bit_mv = 1000 * vcm_low
 print vcm_bit_mv
+let vcm_edge_mv = 1000 * edge_high
+print vcm_edge_mv
+let vcm_edge_mv = 1000 * edge_low
+print vcm_edge_mv
 print tpd_ps
 print rate_gbps
 print epb_pj

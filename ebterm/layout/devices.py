@@ -450,6 +450,40 @@ def row_frame(cell, width, heights=1, rail_taps=True):
     return height
 
 
+def site_contacts(cell, area):
+    """Contacts centred on the site grid (x = 0.24 um + k x 0.48 um) inside area.
+
+    A row cell's taps are cut on this grid so that the contacts of abutted and
+    flipped neighbours land on the same places.
+    """
+    size, below = CUTS["Cont"]["size"], CUTS["Cont"]["enclosure"]
+    first = math.ceil((area.left + below + size / 2 - tp.SITE_WIDTH / 2) / tp.SITE_WIDTH - 1e-9)
+    count = 0
+    x = tp.SITE_WIDTH / 2 + first * tp.SITE_WIDTH
+    y = area.center().y
+    while x + size / 2 + below <= area.right + 1e-9:
+        add(cell, "Cont", db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+        count += 1
+        x += tp.SITE_WIDTH
+    return count
+
+
+def row_taps(cell, width):
+    """ptap strips under both VSS rails and an ntap strip under the VDD rail of a row cell.
+
+    The ntap strip keeps 0.24 um inside the NWell band, which ends at the
+    cell's sides, so nwell_bands must be called as well.
+    """
+    for y in tp.VSS_RAILS:
+        strip = tp.box(0, y - tp.TAP_STRIP_HALF, width, y + tp.TAP_STRIP_HALF)
+        add(cell, "Activ", strip)
+        add(cell, "pSD", strip.enlarged(tp.PSD_OVER_ACTIV, tp.PSD_OVER_ACTIV))
+        site_contacts(cell, strip)
+    strip = tp.box(0.24, tp.VDD_RAIL - tp.TAP_STRIP_HALF, width - 0.24, tp.VDD_RAIL + tp.TAP_STRIP_HALF)
+    add(cell, "Activ", strip)
+    site_contacts(cell, strip)
+
+
 def nwell_bands(cell, width, heights=1):
     """NWell band around each VDD rail, for cells with PMOS."""
     for row in range(heights):
