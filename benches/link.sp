@@ -1,4 +1,4 @@
-* link: eb_tx_x1 through eb_rterm_s to eb_rx_cmp, sg13g2_inv_2 and sg13g2_inv_8 kit inverters standing in for eb_predrv, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
+* link: eb_predrv and eb_tx_x1 through eb_rterm_s to eb_rx_cmp, common-mode loop closed by a clamped single-pole ideal amplifier standing in for eb_cmfb
 
 * bit times, one 32-bit pattern at each rate in turn
 * Rates 1, 2, 3, 4, 5 and 6 Gb/s; 0.5 Gb/s runs only when 1 Gb/s fails.
@@ -31,7 +31,7 @@
 .csparam finish = {finish}
 
 * transmitter into the termination at the receiver input
-Xtx DP DN DP DN OUTP OUTN IBTX VCMB CMS VDDTX VSS eb_tx_x1
+Xtx DP_PMOS DN_PMOS DP_NMOS DN_NMOS OUTP OUTN IBTX VCMB CMS VDDTX VSS eb_tx_x1
 Xterm OUTP OUTN CT VDD VSS eb_rterm_s
 Xrx OUTP OUTN Y IBRX VDDRX VSS eb_rx_cmp
 CY Y VSS 5f
@@ -64,13 +64,9 @@ BDATA DATA 0 V = {vdd} * pwl(v(POS) - 32 * floor(v(POS) / 32),
 + 0,0, 0.05,1, 1,1, 1.05,0, 2,0, 2.05,1, 4,1, 4.05,0, 6,0, 6.05,1, 9,1, 9.05,0,
 + 12,0, 12.05,1, 16,1, 16.05,0, 20,0, 20.05,1, 21,1, 21.05,0, 23,0, 23.05,1,
 + 24,1, 24.05,0, 27,0, 27.05,1, 29,1, 29.05,0, 30,0, 30.05,1, 31,1, 31.05,0, 32,0)
-BDATAB DATAB 0 V = {vdd} - v(DATA)
 
-* kit inverters drive DP and DN
-XDRVP1 DPB DATA VDDDRV VSS sg13g2_inv_2
-XDRVP2 DP DPB VDDDRV VSS sg13g2_inv_8
-XDRVN1 DNB DATAB VDDDRV VSS sg13g2_inv_2
-XDRVN2 DN DNB VDDDRV VSS sg13g2_inv_8
+* the pre-driver drives the four switch gates
+Xpre DATA DP_PMOS DN_PMOS DP_NMOS DN_NMOS VDDDRV VSS eb_predrv
 
 .control
 * run 1 Gb/s to 6 Gb/s after the lead-in

@@ -202,7 +202,8 @@ eb_tx_x1 is the 1 mA transmitter of the library.
 A PMOS tail source steers its current through an H-bridge of PMOS and NMOS switches into the link, so the differential output is the tail current times the termination at the receiver.
 The tail is mirrored 20 to 1 from the 50 uA that IBIAS sinks into a local diode-connected NMOS, and an NMOS sink at the bottom of the bridge takes the current back to VSS with its gate on VCMB.
 Two rppd sense resistors of about 9.9 kohm from OUTP and OUTN give the midpoint CMS, which the common-mode loop compares with 0.60 V to drive VCMB.
-Until eb_cmfb is drawn, that loop is a clamped single-pole ideal amplifier written into each bench (a stand-in, listed in ``signoff/pending``), and DP and DN come from kit sg13g2_stdcell inverters in place of eb_predrv.
+Until eb_cmfb is drawn, that loop is a clamped single-pole ideal amplifier written into each bench (a stand-in, listed in ``signoff/pending``).
+The PMOS switches and the NMOS switches have gate pins of their own, so that eb_predrv can drive each pair with its own crossing level, and the tx and link benches drive them through eb_predrv.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +211,12 @@ Until eb_cmfb is drawn, that loop is a clamped single-pole ideal amplifier writt
    * - pin
      - layer
      - use
-   * - DP, DN
+   * - DP_PMOS, DN_PMOS
      - Metal3
-     - complementary full-swing data inputs; DP high steers the tail into OUTP
+     - gates of the PMOS switches, full swing
+   * - DP_NMOS, DN_NMOS
+     - Metal3
+     - gates of the NMOS switches, full swing; DP_PMOS and DP_NMOS high, with DN_PMOS and DN_NMOS low, steer the tail into OUTP
    * - OUTP, OUTN
      - Metal3
      - link outputs, into 100 ohm at the receiver
@@ -399,6 +403,104 @@ The offset's mean at ss comes from the circuit (-2.9 mV with no mismatch), and 2
 The second-stage pair contributes most of the sigma (5.6 mV alone), and widening it costs more delay than the ss limit leaves.
 
 ``pytest tests/test_rx_bench.py -s`` compares the schematic with what the circuit must do: a copy whose INP device is 20% wider (the deliberate test bug ``tests/faults/rx_unbalanced.patch``) reads -14.06 mV at tt where the cell reads +1.35 mV, so a swapped sense would be caught, and the energy per bit equals the supply current times VDD over 1 ns.
+
+eb_predrv
+---------
+
+eb_predrv turns one CMOS input A into the gate drive of one eb_tx_x1: a complementary pair for the transmitter's PMOS switches (DP_PMOS, DN_PMOS) and one for its NMOS switches (DP_NMOS, DN_NMOS).
+A pass gate on the true side and an inverter on the complement side split A into two chains of two inverters, whose stages are pulled into step by cross-coupled keepers.
+Each output stage drives one switch gate of about 0.15 pF to 0.2 pF.
+The PMOS-switch pair has strong pull-downs and a weak pre-stage, so each of its outputs rises late and the pair crosses low, and the NMOS-switch pair has weak pull-downs, so it crosses high.
+One PMOS switch and one NMOS switch of the bridge are therefore always on, and the transmitter's common mode no longer dips on every edge.
+It is a row cell, one template height (two kit rows) tall, 46.56 um by 7.56 um (352 um\ :sup:`2` as signoff measures it), with its contacts on the site grid so that it abuts itself in R0 and MX.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - use
+   * - A
+     - Metal3
+     - CMOS data input
+   * - DP_PMOS, DN_PMOS
+     - Metal3
+     - to the gates of eb_tx_x1's PMOS switches, crossing low
+   * - DP_NMOS, DN_NMOS
+     - Metal3
+     - to the gates of eb_tx_x1's NMOS switches, crossing high
+   * - VDD, VSS
+     - Metal1 rails
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - predrv_cross_p
+     - level at which the PMOS-switch pair crosses, share of VDD, worst edge
+     - at most 30%
+     - 21.49%
+     - 20.38%
+     - 25.65%
+   * - predrv_cross_n
+     - level at which the NMOS-switch pair crosses, share of VDD, worst edge
+     - at least 70%
+     - 77.91%
+     - 78.55%
+     - 78.00%
+   * - predrv_skew
+     - time between the two 50% crossings of a pair, worst pair and edge
+     - at most 15 ps
+     - 34.22 ps, not met
+     - 58.01 ps, not met
+     - 25.59 ps, not met
+
+These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlists with eb_tx_x1 as load (``benches/predrv.sp``, read by ``ebterm.charz.predrv``), on the pre-driver's branch before it joined the library.
+The skew row is not met and stays in ``signoff/pending``.
+A pair that crosses at 30% of VDD has its two 50% crossings apart by at least the time the falling output takes from 50% down to the crossing and the rising one takes back up, and at ss with about 0.2 pF of PMOS switch gate 15 ps needs about 7 mA into each output, about ten times the drive of this cell.
+A schematic sizing with that drive reached 14.8 ps at ss, but drew 2.4 pJ an edge against 0.4 pJ and would take the link past its 2.0 pJ/b.
+``pytest tests/test_predrv_bench.py -s`` compares the crossing levels with eb_predrv driving the four switches held at fixed node voltages (21.4% and 78.3% against 19.8% and 76.5% at tt), and a copy with the two pairs swapped reads 82.6% and 14.5%, which the test catches.
+
+The same bench drives a second eb_tx_x1 from the kit inverter chains that the benches used before (sg13g2_inv_2 into sg13g2_inv_8 for each of DP and DN), so both see the same load (``signoff sim signoff/ebterm.toml predrv --corner tt`` and ``--corner ss``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - eb_predrv, tt
+     - eb_predrv, ss
+     - kit chains, tt
+     - kit chains, ss
+   * - area
+     - 352 um\ :sup:`2`
+     - 352 um\ :sup:`2`
+     - 50.8 um\ :sup:`2` (kit LEF sizes)
+     - 50.8 um\ :sup:`2`
+   * - delay to the last output, rise and fall
+     - 223.8, 215.4 ps
+     - 358.1, 343.9 ps
+     - 104.5, 104.5 ps
+     - 162.1, 162.2 ps
+   * - supply energy per edge of A, rise and fall
+     - 0.503, 0.540 pJ
+     - 0.400, 0.429 pJ
+     - 0.240, 0.240 pJ
+     - 0.191, 0.191 pJ
+   * - leakage, A low and high
+     - 4.43, 4.43 nA
+     - 26.3, 27.1 nA
+     - 1.00, 1.00 nA
+     - 5.63, 5.63 nA
+
+eb_predrv is timed from A, which comes from a kit sg13g2_buf_4, while the kit chains are timed from the ideal data edge.
+The leakage includes the gate leakage of the switches each driver holds.
+The pre-driver costs twice the energy of the kit chains a bit and about seven times their area, and buys a transmitter common mode that stays inside 562 mV to 617 mV over whole bits at tt (row tx_vcm_edges), where one pair of kit chains swings it from 525 mV to 632 mV.
 
 Link
 ----

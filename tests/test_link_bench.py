@@ -12,8 +12,12 @@ from ebterm.charz import bits, ngspice
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 LIMITS = os.path.join(ROOT, "signoff", "ebterm.limits.toml")
 CELLS = [os.path.join(ROOT, "cells", name, name + ".spice")
-         for name in ("eb_tx_x1", "eb_rterm_s", "eb_rx_cmp", "eb_bias_ref")]
+         for name in ("eb_predrv", "eb_tx_x1", "eb_rterm_s", "eb_rx_cmp", "eb_bias_ref")]
 PATTERN = "10110011100011110000100100011010"
+
+# rising and falling edges of DATA within one pattern, the lead-in's low level before it
+RISES = sum(1 for before, after in zip("0" + PATTERN, PATTERN) if (before, after) == ("0", "1"))
+FALLS = sum(1 for before, after in zip(PATTERN, PATTERN[1:] + "1") if (before, after) == ("1", "0"))
 
 # every share sits within this of its own bench, far inside a factor of 2
 TOLERANCE = 0.05
@@ -45,7 +49,7 @@ def tt(tmp_path_factory):
     corner = ngspice.read_corners(LIMITS)["tt"]
 
     # run the link and the cells' own benches, two at a time
-    names = ["link", "bias", "rx", "tx_dc"]
+    names = ["link", "bias", "rx", "tx_dc", "predrv"]
     folders = {name: tmp_path_factory.mktemp(name) for name in names}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         runs = {name: pool.submit(run_bench, name, folders[name], corner) for name in names}
@@ -58,13 +62,19 @@ def tt(tmp_path_factory):
 
 
 def hand_shares(corner, figures, rate_gbps):
-    """Energy per bit of each cell from the supply current its own bench prints."""
+    """Energy per bit of each cell from what its own bench prints."""
     joules = corner["vdd"] * 1e-6 / (rate_gbps * 1e9) * 1e12
+    predrv = figures["predrv"]
     return {
+        "drv_pj": (RISES * predrv["energy_rise_pj"] + FALLS * predrv["energy_fall_pj"]) / len(PATTERN),
         "tx_pj": figures["tx_dc"]["idd_ua"] * joules,
         "rx_pj": figures["rx"]["idd_ua"] * joules,
         "bias_pj": figures["bias"]["idd_ua"] * joules / 2,
     }
+
+
+def test_pattern_edges():
+    assert (RISES, FALLS) == (8, 8)
 
 
 def test_link_keeps_every_bit(tt):
@@ -86,15 +96,10 @@ def test_energy_matches_the_cells_own_benches(tt):
         print(f"{name}: link {printed:.4f} pJ/b, own bench {value:.4f} pJ/b")
         assert printed == pytest.approx(value, rel=TOLERANCE)
 
-    # compare the total, the kit inverters taken as the link prints them
-    # They stand in for eb_predrv, which has no bench of its own yet.
-    total = sum(hand.values()) + link["epb_drv_pj"]
-    print(f"epb_pj: link {link['epb_pj']:.4f} pJ/b, hand {total:.4f} pJ/b "
-          f"with {link['epb_drv_pj']:.4f} pJ/b of drivers")
+    # compare the total
+    total = sum(hand.values())
+    print(f"epb_pj: link {link['epb_pj']:.4f} pJ/b, hand {total:.4f} pJ/b")
     assert link["epb_pj"] == pytest.approx(total, rel=TOLERANCE)
-
-    # keep the printed driver share small, so most of the total is the hand sum
-    assert link["epb_drv_pj"] < 0.25 * link["epb_pj"]
 
 
 def test_energy_at_the_highest_rate(tt):
@@ -102,6 +107,9 @@ def test_energy_at_the_highest_rate(tt):
     link = figures["link"]
     rate = link["max_rate_gbps"]
     row = next(row for row in figures["segments"] if row["rate_gbps"] == pytest.approx(rate))
-    hand = sum(hand_shares(corner, figures, rate).values()) + row["drv_pj"]
+    shares = hand_shares(corner, figures, rate)
+    # the pre-driver's energy per edge is the same at every rate, so its share
+    # per bit does not scale with the rate as the static currents do
+    hand = shares["tx_pj"] + shares["rx_pj"] + shares["bias_pj"] + shares["drv_pj"]
     print(f"epb_max_rate_pj at {rate:g} Gb/s: link {link['epb_max_rate_pj']:.4f} pJ/b, hand {hand:.4f} pJ/b")
     assert link["epb_max_rate_pj"] == pytest.approx(hand, rel=TOLERANCE)
