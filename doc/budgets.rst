@@ -2,8 +2,9 @@ Budgets
 =======
 
 CI must finish in 60 minutes on a 2-core machine.
-The table gives the plan's allowance for each step next to what the steps took in a run of ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1 bash .ci/run``, so ``nproc`` reads 2) on this 8-core machine.
-The step times are read from the times at which each step's output was written.
+The table gives the plan's allowance for each step next to what the steps took in one run of ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1 bash .ci/run``, so ``nproc`` reads 2) on this 8-core machine, with the library's three corners and the PVT rows.
+The step times are read from the time at which each step's output was written.
+That run was made on the library with the bandgap reference and the 0.5 to 6 Gb/s rate list, before eb_predrv joined it, and other work ran on the other six cores meanwhile.
 
 .. list-table::
    :header-rows: 1
@@ -13,78 +14,87 @@ The step times are read from the times at which each step's output was written.
      - measured on 2 cores
    * - set-up (``make setup``)
      - 3 min
-     - 13 s (pip from a warm index)
+     - 14 s (pip from a warm index)
    * - pytest
      - 8 min, with the resistor proof
-     - 3 min 2 s
+     - 3 min 49 s (709 tests)
    * - cell GDS and LEF
      - 4 min, with extraction
-     - 10 s
-   * - resistor report (kit LVS reading 3 min 4 s, count and solver 1 min 52 s) and proof
+     - 12 s
+   * - resistor report (kit LVS reading 2 min 59 s, count and solver 2 min 11 s) and proof
      - in the 8 min above
-     - 4 min 56 s
-   * - characterisation, two corners
+     - 5 min 10 s
+   * - characterisation, three corners
      - 10 min
-     - not run yet, because no row cell exists
+     - not run yet, because no cell has Liberty yet
    * - link_slice through the flow
      - 12 min
      - not run yet, because the routed block is not built
-   * - ``signoff run``, faults included
+   * - ``signoff run``, faults included, three corners and the PVT rows
      - 20 min
-     - 9 min 3 s (spec 7 min, faults 2 min 5 s, logic 1 min 20 s)
+     - 22 min 48 s (spec 20 min 19 s, logic 2 min 21 s, faults 2 min 28 s)
    * - all of ``make test``
      - 57 min
-     - 17 min 14 s (``.ci/run`` in all 17 min 27 s)
+     - 31 min 59 s (``.ci/run`` in all 32 min 13 s)
+
+``signoff run`` is 2 min 48 s over its allowance, and all of it is in the spec benches.
 
 Bench times
 -----------
 
 Each signoff run of a bench is one ngspice process with one thread in a folder of its own.
-The times below are the span from each run's deck to its log in ``build/signoff/ebterm/spec/``, from ``signoff run signoff/ebterm.toml`` on the extracted netlists with parasitics "rc", with up to eight runs at once on this machine.
+The times below are the span from each run's deck to its log in ``build/signoff/ebterm/spec/`` of the same two-core run, with two runs at once.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - CPU in all
+     - time in all
      - longest run
-   * - rterm
-     - 2
-     - 0.4 s
-     - 0.2 s
-   * - bias (1 us and 1 ms supply ramps)
-     - 2
-     - 138 s
-     - 70 s
-   * - tx_dc (four operating points a corner)
-     - 8
-     - 71 s
-     - 15 s
-   * - tx (one transient with the pattern at five rates)
-     - 2
-     - 145 s
-     - 73 s
-   * - rx_dc (30 samples at three common modes and two corners)
+   * - rx_dc (30 samples at three common modes, tt and ss)
      - 180
-     - 159 s
-     - 1.6 s
-   * - rx_sens (one transient a common mode)
-     - 6
+     - 764 s
+     - 7.3 s
+   * - link (one transient with the pattern at 1 to 6 Gb/s)
+     - 3
+     - 365 s
+     - 131 s
+   * - tx (one transient with the pattern at 1 to 6 Gb/s)
+     - 3
+     - 317 s
+     - 113 s
+   * - tx_dc (four operating points a corner and the twelve PVT points)
+     - 24
+     - 227 s
+     - 23 s
+   * - bias (1 us and 1 ms supply ramps)
+     - 3
      - 206 s
-     - 44 s
+     - 75 s
    * - rx
-     - 2
-     - 50 s
-     - 26 s
-   * - link (one transient with the pattern at five rates)
-     - 2
+     - 3
+     - 198 s
+     - 76 s
+   * - rx_sens (20 mV at three common modes)
+     - 9
      - 180 s
-     - 90 s
+     - 27 s
+   * - bias_pvt (10 us ramp at twelve points)
+     - 12
+     - 91 s
+     - 15 s
+   * - rterm
+     - 3
+     - 15 s
+     - 8 s
 
-The data-rate benches each run one transient a corner at a fixed 10 ps step, carrying the 32-bit pattern at 1, 1.5, 2, 2.5 and 3 Gb/s one after another (about 9,500 steps), so the rate search needs no second run unless 1 Gb/s fails.
-The extracted eb_tx_x1 has 134 fingers and about 400 fF of wiring, far fewer devices than the 860 fingers the plan's estimate assumed, so its transient takes about a minute where the plan feared five.
-In all the spec benches take about 950 s of CPU, so about eight minutes of the signoff run on two cores, and the bias bench's 1 ms ramp (10 ns step bound, about 100,000 steps) is its largest single cost after the link.
+The spec benches take 2,362 s of run time, which two cores work through in about 20 minutes.
+Every bench other than rterm carries the extracted eb_bias_ref, whose netlist (nine pnpMPA, 46 MOS, 1,057 wiring resistors and 262 fF of wiring) is several times that of the beta multiplier it replaced.
+One rx_dc sample takes 3.4 s with it and 0.5 s with an ideal 49.3 uA source in its place (``ngspice -b`` on a copy of one sample's deck), so the offset rows now cost most.
+Two step bounds were relaxed where no figure moves: the 1 ms ramp of the bias bench runs at a 100 ns bound (47 s instead of 265 s at ss, every printed figure unchanged) and bias_pvt at 10 ns (6.7 s instead of 27.6 s, iref unchanged to 1e-6).
+No bench runs work that no row reads, so nothing else was trimmed.
+eb_predrv adds the predrv bench at three corners and its layout checks, and the tx and link transients now carry eb_predrv in place of four kit inverters.
 
-pytest and the resistor report together take 8 min on two cores, exactly their allowance, and the kit's LVS reading of the 91 cases is most of the report.
-The whole of ``make test`` leaves about 40 minutes of the hour for the characterisation and the routed block that are still to come.
+pytest and the resistor report together take 9 minutes on two cores, a minute over their allowance, and the kit's LVS reading of the 101 cases is the largest part of the report.
+The whole of ``make test`` leaves about 28 minutes of the hour for the characterisation and the routed block that are still to come, against the 22 minutes they are allowed.
