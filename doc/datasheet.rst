@@ -279,32 +279,39 @@ The two halves of the bridge are drawn as mirror images about the cell's centre 
    * - tx_vcm_bits
      - highest and lowest Vcm at the bit centres, 1 Gb/s
      - 550 to 650 mV
-     - 597.4 to 609.6 mV
-     - 595.7 to 617.0 mV
-     - 599.2 to 606.5 mV
+     - 601.4 to 603.5 mV
+     - 601.8 to 603.2 mV
+     - 601.3 to 603.8 mV
+   * - tx_vcm_edges
+     - lowest and highest Vcm over whole bits, edges included, at 1 Gb/s and at the highest passing rate
+     - 450 to 750 mV
+     - 562.0 to 618.1 mV
+     - 577.3 to 617.8 mV
+     - 534.4 to 628.2 mV
    * - tx_tpd
-     - DP/DN crossing to OUTP/OUTN crossing, worst edge
+     - crossing of the summed gate pairs to the OUTP/OUTN crossing, worst edge
      - at most 200 ps
-     - 31.6 ps
-     - 34.0 ps
-     - 25.9 ps
+     - 19.8 ps
+     - 19.7 ps
+     - 19.6 ps
    * - tx_rate
      - highest rate of the list (1 to 6 Gb/s) with the eye open by half the swing
      - at least 1.0 Gb/s
      - 6 Gb/s, the top of the list
-     - 5 Gb/s
+     - 6 Gb/s, the top of the list
      - 6 Gb/s, the top of the list
    * - tx_epb
-     - supply energy per bit at 1 Gb/s
+     - supply energy per bit at 1 Gb/s, eb_tx_x1 alone
      - at most 1.6 pJ/b
-     - 1.268 pJ/b
-     - 0.988 pJ/b
+     - 1.272 pJ/b
+     - 0.995 pJ/b
      - not stated
 
-These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/tx_dc.sp`` and ``benches/tx.sp``, read from ``build/signoff/ebterm/spec/``), with IBIAS from the extracted eb_bias_ref.
+These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlist with parasitics "rc" (``benches/tx_dc.sp`` and ``benches/tx.sp``, read from ``build/signoff/ebterm/spec/``), with IBIAS from the extracted eb_bias_ref and the gates driven by the extracted eb_predrv in the tx bench.
+With the kit inverter chains of the earlier benches the common mode over whole bits reached 525.4 mV to 632.3 mV at tt, 533.7 mV to 667.1 mV at ss and 494.9 mV to 621.3 mV at ff (``signoff sim signoff/ebterm.toml tx`` on the pre-driver's branch before the change).
 The swing follows the reference's output (44.3 uA at ss, 55.5 uA at ff), and over temperature and supply it stays within 92.8 mV to 108.9 mV (row tx_vod_pvt, in the reference's section above).
 The common mode moves by only 20 uV over the 20 mV of ground shift, because the ideal stand-in has a gain of 1000; eb_cmfb will have to reach that on its own.
-During each edge all four switches are briefly near off and the common mode dips to about 0.47 V on the schematic, but it is back within 597 mV to 618 mV at every bit centre.
+With one pair on both switch types, all four switches were briefly near off during each edge and the common mode dipped to about 0.47 V on the schematic; eb_predrv keeps one switch of each type on through the edge.
 
 ``pytest tests/test_tx_bench.py -s`` compares the schematic at tt with hand calculations: the tail current (20/21 of the supply current) times 100 ohm in parallel with both sense resistors gives Vod within 5%, with the sign of each polarity, and the supply current times VDD over 1 ns gives the energy per bit within 5%.
 
@@ -505,7 +512,7 @@ The pre-driver costs twice the energy of the kit chains a bit and about seven ti
 Link
 ----
 
-The link bench joins the central four: kit sg13g2_inv_2 and sg13g2_inv_8 inverters drive DP and DN of eb_tx_x1 in place of eb_predrv, OUTP and OUTN run to eb_rterm_s at the input of eb_rx_cmp, and IOUT0 and IOUT1 of eb_bias_ref feed the two IBIAS inputs.
+The link bench joins the central four and the pre-driver: eb_predrv drives the four gate pins of eb_tx_x1 from the data, OUTP and OUTN run to eb_rterm_s at the input of eb_rx_cmp, and IOUT0 and IOUT1 of eb_bias_ref feed the two IBIAS inputs.
 The transmitter's common-mode loop is the clamped single-pole ideal amplifier of the tx benches, standing in for eb_cmfb, so no figure here includes the energy of eb_cmfb.
 One transient sends the 32-bit pattern at 1, 2, 3, 4, 5 and 6 Gb/s in turn (and 0.5 Gb/s only when 1 Gb/s fails) with a 10 ps step, and ``ebterm.charz.bits`` samples Y in the middle of every bit after the latency it finds from the first edge.
 An energy is printed only when every bit is right.
@@ -531,32 +538,32 @@ An energy is printed only when every bit is right.
    * - (none)
      - latency from the first data edge to Y
      - none
-     - 398.8 ps
-     - 511.2 ps
+     - 489.1 ps
+     - 657.2 ps
    * - link_epb
      - energy per bit at 1 Gb/s
      - at most 2.0 pJ/b
-     - 1.733 pJ/b
-     - 1.354 pJ/b
+     - 1.879 pJ/b
+     - 1.473 pJ/b
    * - (none)
-     - drivers, transmitter, receiver, bias share (two of four outputs)
+     - pre-driver, transmitter, receiver, bias share (two of four outputs)
      - none
-     - 0.119, 1.268, 0.215, 0.132 pJ/b
-     - 0.094, 0.988, 0.164, 0.107 pJ/b
+     - 0.261, 1.272, 0.215, 0.132 pJ/b
+     - 0.207, 0.995, 0.164, 0.107 pJ/b
    * - (none)
      - highest rate below which every rate of the list sends every bit
      - none
-     - 6 Gb/s, the top of the list
+     - 5 Gb/s
      - 4 Gb/s
    * - link_epb_max_rate
      - energy per bit at that rate, stretch goal
      - at most 0.8 pJ/b
-     - 0.384 pJ/b
-     - 0.403 pJ/b
+     - 0.585 pJ/b
+     - 0.521 pJ/b
 
-These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlists of all four cells (``benches/link.sp`` with its post step, read from ``build/signoff/ebterm/spec/link/``).
-The transmitter takes 73% of the energy at 1 Gb/s, as the plan's 1.2 pJ/b floor for a 1 mA tail leads you to expect.
-At ff the link also sends every bit (latency 327.0 ps), and draws 2.237 pJ/b at 1 Gb/s, a figure that the specification does not state at ff.
-At ss the 5 Gb/s segment loses 18 of 32 bits and the 6 Gb/s segment 5, so the link's highest rate there is 4 Gb/s, while the receiver on its own bench, driven at \|Vid\| = 100 mV, passes 5 Gb/s.
-At tt and ff the link passes 6 Gb/s, the top of the list, so it may run faster; at ff it draws 0.499 pJ/b there.
-``pytest tests/test_link_bench.py -s`` runs the link and each cell's own bench on the schematics at tt and checks that the link's energy per bit equals the cells' own supply currents times VDD over the bit time within 5% (1.887 pJ/b against 1.891 pJ/b by hand).
+These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlists of all five cells (``benches/link.sp`` with its post step, read from ``build/signoff/ebterm/spec/link/``).
+The transmitter takes 68% of the energy at 1 Gb/s, as the plan's 1.2 pJ/b floor for a 1 mA tail leads you to expect, and eb_predrv 14%, against 0.119 pJ/b for the kit inverter chains it replaced.
+The pre-driver adds about 90 ps to the latency (398.8 ps with the kit chains at tt), and the link's highest rate at tt falls from 6 Gb/s to 5 Gb/s, where the 6 Gb/s segment loses 18 bits.
+At ss the 5 Gb/s segment loses 19 of 32 bits, so the link's highest rate there is 4 Gb/s, while the receiver on its own bench, driven at \|Vid\| = 100 mV, passes 5 Gb/s.
+At ff the link sends every bit up to 6 Gb/s, the top of the list (latency 386.9 ps), and draws 2.417 pJ/b at 1 Gb/s and 0.677 pJ/b at 6 Gb/s, figures that the specification does not state at ff.
+``pytest tests/test_link_bench.py -s`` runs the link and each cell's own bench on the schematics at tt and checks that the link's energy per bit equals the cells' own figures within 5%: the pre-driver's energy per edge from the predrv bench times its 8 rising and 8 falling edges a pattern, and each other cell's supply current times VDD over the bit time (1.866 pJ/b against 1.865 pJ/b).
