@@ -63,7 +63,7 @@ Beside them it gives what the kit's own LVS deck extracts for the body (w, l, ps
 The tool reads every top cell of the layout, or the cells that `--top` names, and skips a cell that holds no PolyRes under it.
 The kit's LVS deck runs once for each cell that holds a body.
 A `--top` name that is not in the layout fails the run.
-On the kit's own libraries, `ebterm-res $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds` reads 46 top cells, of which three hold a body, and writes three rows in 12.6 s, and `sg13g2_io.gds` (one top cell, two rppd bodies) takes 46 s, most of it in the kit's LVS deck (8 cores, run with `/usr/bin/time`).
+On the kit's own libraries, `ebterm-res $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds` reads 46 top cells, of which three hold a body (rhigh, rppd and rsil), and writes three rows in 13 s to 16 s, and `sg13g2_io.gds` (one top cell, two rppd bodies) writes two rows in 46 s to 70 s, most of it in the kit's LVS deck (`/usr/bin/time`, three and four runs on an 8-core machine, some idle and some beside other jobs).
 
 Every row names the top cell and the centre of the body, and rows are ordered by place.
 
