@@ -261,7 +261,7 @@ def schematic_runs(tmp_path_factory):
     edges = predrv.read_edges(predrv.read_waves(os.path.join(bench, "predrv.data")), corner["vdd"])
     read = predrv.figures(edges)
 
-    # run the pre-driver into switches at fixed voltages and read it by hand
+    # run the pre-driver into switches at fixed voltages and read its own crossings
     print("eb_predrv into switches at fixed voltages at tt", flush=True)
     ideal = tmp_path_factory.mktemp("ideal")
     ngspice.run(IDEAL_LOAD, str(ideal), corner, include=CELLS[:1] + [kit_stdcells()])
@@ -272,7 +272,7 @@ def schematic_runs(tmp_path_factory):
 def test_crossings_match_an_ideal_load_run(schematic_runs):
     _, _, read, (hand_p, hand_n) = schematic_runs
     print(f"bench {read['cross_p_pct']:.1f}% and {read['cross_n_pct']:.1f}%, "
-          f"fixed switch voltages by hand {hand_p:.1f}% and {hand_n:.1f}%")
+          f"fixed switch voltages {hand_p:.1f}% and {hand_n:.1f}%")
     assert hand_p < 50 < hand_n
     assert read["cross_p_pct"] == pytest.approx(hand_p, abs=HAND_TOLERANCE_PCT)
     assert read["cross_n_pct"] == pytest.approx(hand_n, abs=HAND_TOLERANCE_PCT)
