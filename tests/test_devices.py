@@ -484,3 +484,17 @@ def test_gate_pad_contact_sits_inside_its_poly(cell):
     assert cont.count() == 1
     assert (cont.sized(um(0.07)) - poly).is_empty()
     assert dbox(poly).right == pytest.approx(1.93)
+
+
+def test_mos_places_without_a_cell():
+    row = dv.MosPlaces("nmos", 1.0, 2.0, 0.13, 2.0, 3)
+    metal = row.strip_metal(1, 0.5, 2.0)
+    assert (metal.left + metal.right) / 2 == pytest.approx(row.strip_x(1))
+    assert metal.width() == pytest.approx(dv.STRIP_METAL[1] - dv.STRIP_METAL[0])
+    gate = row.gate(2)
+    assert row.gate_x(2) == pytest.approx((gate.left + gate.right) / 2)
+    assert row.right == pytest.approx(1.0 + 3 * row.pitch + dv.STRIP_WIDTH)
+    with pytest.raises(dv.LayoutError):
+        dv.MosPlaces("npn", 0, 0, 0.13, 2.0, 1)
+    with pytest.raises(dv.LayoutError):
+        dv.MosPlaces("pmos", 0, 0, 0.13, 10.5, 1)

@@ -141,50 +141,10 @@ def vwire(cell, name, x, y1, y2, width=WIRE):
     add(cell, name, box(x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2))
 
 
-class Row:
-    """Strip and gate places of one kit MOS PCell with vertical fingers."""
-
-    def __init__(self, x, y, length, finger, fingers):
-        self.x, self.y = x, y
-        self.length, self.finger, self.fingers = length, finger, fingers
-        self.pitch = snap(length + dv.PITCH_EXTRA)
-
-    @property
-    def bottom(self):
-        return self.y
-
-    @property
-    def top(self):
-        return snap(self.y + self.finger)
-
-    @property
-    def right(self):
-        return snap(self.x + self.fingers * self.pitch + dv.STRIP_WIDTH)
-
-    def strip_x(self, k):
-        return snap(self.x + k * self.pitch + dv.STRIP_WIDTH / 2)
-
-    def strip_metal(self, k, y1, y2):
-        return box(self.strip_x(k) - 0.08, y1, self.strip_x(k) + 0.08, y2)
-
-    def gate(self, k):
-        left = snap(self.x + k * self.pitch + dv.GATE_OFFSET)
-        return left, snap(left + self.length)
-
-    def gate_x(self, k):
-        left, right = self.gate(k)
-        return snap((left + right) / 2)
-
-
-def place_row(cell, kind, row):
-    params = {"w": f"{row.finger * row.fingers:.4g}u", "l": f"{row.length:.4g}u", "ng": row.fingers}
-    dv.copy_pcell(cell, kind, params, row.x, row.y)
-
-
 def gate_bar(cell, row, gates, side, bar=(0.175, 0.475)):
     """Contacted poly bar over the given gates on one side of the row; returns its Metal1 box."""
-    left = row.gate(gates[0])[0]
-    right = row.gate(gates[-1])[1]
+    left = row.gate(gates[0]).left
+    right = row.gate(gates[-1]).right
     if side == "top":
         low, high = row.top + bar[0], row.top + bar[1]
     else:
@@ -227,19 +187,18 @@ def pmos_places():
     places, x = {}, PMOS_X
     for name, finger in PMOS.items():
         places[name] = x
-        x = snap(Row(x, PMOS_Y, PMOS_L, finger, 1).right + PMOS_GAP)
+        x = snap(dv.MosPlaces("pmos", x, PMOS_Y, PMOS_L, finger, 1).right + PMOS_GAP)
     return places
 
 
 def pmos_right():
-    return Row(pmos_places()["XMP"], PMOS_Y, PMOS_L, PMOS["XMP"], 1).right
+    return dv.MosPlaces("pmos", pmos_places()["XMP"], PMOS_Y, PMOS_L, PMOS["XMP"], 1).right
 
 
 def mirror(cell):
     """XMT1, XMB and XMT2 on one diffusion, gates on one bar, sources down to VSS."""
     fingers = sum(count for _, count, _ in MIRROR_ORDER)
-    row = Row(MIRROR_X, MIRROR_Y, MIRROR["l"], MIRROR["finger"], fingers)
-    place_row(cell, "nmos", row)
+    row = dv.MosPlaces("nmos", MIRROR_X, MIRROR_Y, MIRROR["l"], MIRROR["finger"], fingers).place(cell)
 
     # join all gates on one bar, tied to the XMB drains
     bar = gate_bar(cell, row, list(range(fingers)), "top")
@@ -267,8 +226,7 @@ def mirror(cell):
 
 def pair(cell):
     """Input pair with its dummies, A gates (INP) tied below and B gates (INN) above."""
-    row = Row(PAIR_X, PAIR_Y, PAIR["l"], PAIR["finger"], len(PAIR_GATES))
-    place_row(cell, "nmos", row)
+    row = dv.MosPlaces("nmos", PAIR_X, PAIR_Y, PAIR["l"], PAIR["finger"], len(PAIR_GATES)).place(cell)
     last = len(PAIR_GATES)
 
     # sort the strips by net
@@ -316,7 +274,7 @@ def pair(cell):
     # Tie each dummy's gate and both strips to TAIL1, so that signoff drops it.
     # The left one is tied below the row and the right one above.
     for k, (low_tie, high_tie), side in ((0, bottom_tie, "bottom"), (last - 1, top_tie, "top")):
-        left, right = row.gate(k)
+        left, right = row.gate(k).left, row.gate(k).right
         if side == "bottom":
             poly = (row.y - 0.475, row.y - 0.175)
         else:
@@ -394,8 +352,7 @@ def pmos_group(cell, ring):
     places = pmos_places()
     rows = {}
     for name, finger in PMOS.items():
-        row = Row(places[name], PMOS_Y, PMOS_L, finger, 1)
-        place_row(cell, "pmos", row)
+        row = dv.MosPlaces("pmos", places[name], PMOS_Y, PMOS_L, finger, 1).place(cell)
         rows[name] = row
     xm5, xm6, xmp = rows["XM5"], rows["XM6"], rows["XMP"]
 
@@ -417,7 +374,7 @@ def pmos_group(cell, ring):
 
     # gate XM5 and XM6 from one bar, joined to the XM5 drain
     low, high = PMOS_Y - 0.475, PMOS_Y - 0.175
-    add(cell, "GatPoly", box(xm5.gate_x(0) - 0.15, low, xm6.gate(0)[1], high))
+    add(cell, "GatPoly", box(xm5.gate_x(0) - 0.15, low, xm6.gate(0).right, high))
     contact(cell, xm5.gate_x(0), (low + high) / 2)
     add(cell, "Metal1", box(xm5.gate_x(0) - 0.13, PMOS_Y - 0.47, xm5.strip_x(1) + 0.08, PMOS_Y - 0.18))
     add(cell, "Metal1", xm5.strip_metal(1, PMOS_Y - 0.47, PMOS_Y))

@@ -143,10 +143,10 @@ def copy_pcell(cell, name, params, x, y, rotation=0):
     return pcell
 
 
-class Mos:
-    """One kit nmos or pmos PCell row of equal fingers, placed by its diffusion corner."""
+class Fingers:
+    """A kit nmos or pmos row of equal fingers, checked but not yet placed."""
 
-    def __init__(self, cell, kind, x, y, length, finger, fingers):
+    def __init__(self, kind, x, y, length, finger, fingers):
         if kind not in ("nmos", "pmos"):
             raise LayoutError(f"unknown MOS kind {kind}")
         if finger > 10.0 + 1e-9:
@@ -158,9 +158,14 @@ class Mos:
         self.finger = finger
         self.fingers = fingers
         self.pitch = snap(length + PITCH_EXTRA)
-        params = {"w": f"{finger * fingers:.4g}u", "l": f"{length:.4g}u", "ng": fingers}
-        pcell = copy_pcell(cell, kind, params, self.x, self.y)
-        check_diffusion(pcell, kind, self.pitch, finger, fingers)
+
+    @property
+    def params(self):
+        return {"w": f"{self.finger * self.fingers:.4g}u", "l": f"{self.length:.4g}u", "ng": self.fingers}
+
+
+class MosPlaces(Fingers):
+    """Strip and gate places of a row with vertical fingers, its diffusion corner at x, y."""
 
     @property
     def width(self):
@@ -189,15 +194,38 @@ class Mos:
         return db.DBox(self.x + k * self.pitch + STRIP_METAL[0], self.bottom,
                        self.x + k * self.pitch + STRIP_METAL[1], self.top)
 
+    def strip_metal(self, k, y1, y2):
+        """Metal1 of strip k's width from y1 to y2."""
+        half = (STRIP_METAL[1] - STRIP_METAL[0]) / 2
+        return tp.box(self.strip_x(k) - half, y1, self.strip_x(k) + half, y2)
+
     def gate(self, k):
         left = snap(self.x + k * self.pitch + GATE_OFFSET)
         return db.DBox(left, self.bottom, snap(left + self.length), self.top)
+
+    def gate_x(self, k):
+        gate = self.gate(k)
+        return snap((gate.left + gate.right) / 2)
 
     def bar_y(self, side, band):
         """A y range beside the fingers, band measured out from the diffusion edge."""
         if side == "top":
             return snap(self.top + band[0]), snap(self.top + band[1])
         return snap(self.bottom - band[1]), snap(self.bottom - band[0])
+
+    def place(self, cell):
+        """Copy the kit PCell into cell at these places."""
+        pcell = copy_pcell(cell, self.kind, self.params, self.x, self.y)
+        check_diffusion(pcell, self.kind, self.pitch, self.finger, self.fingers)
+        return self
+
+
+class Mos(MosPlaces):
+    """One kit nmos or pmos PCell row of equal fingers, placed by its diffusion corner."""
+
+    def __init__(self, cell, kind, x, y, length, finger, fingers):
+        super().__init__(kind, x, y, length, finger, fingers)
+        self.place(cell)
 
 
 def check_diffusion(pcell, kind, pitch, finger, fingers):
@@ -209,7 +237,7 @@ def check_diffusion(pcell, kind, pitch, finger, fingers):
         raise LayoutError(f"{kind} PCell diffusion {activ} differs from the expected {expected}")
 
 
-class SidewaysMos:
+class SidewaysMos(Fingers):
     """A kit nmos or pmos PCell turned by 90 degrees.
 
     The fingers run along x from x to x + finger, and the source and drain
@@ -217,19 +245,8 @@ class SidewaysMos:
     """
 
     def __init__(self, cell, kind, x, y, length, finger, fingers):
-        if kind not in ("nmos", "pmos"):
-            raise LayoutError(f"unknown MOS kind {kind}")
-        if finger > 10.0 + 1e-9:
-            raise LayoutError(f"{finger:g} um fingers are wider than 10 um")
-        self.kind = kind
-        self.x = snap(x)
-        self.y = snap(y)
-        self.length = length
-        self.finger = finger
-        self.fingers = fingers
-        self.pitch = snap(length + PITCH_EXTRA)
-        params = {"w": f"{finger * fingers:.4g}u", "l": f"{length:.4g}u", "ng": fingers}
-        pcell = copy_pcell(cell, kind, params, self.x + finger, self.y, rotation=1)
+        super().__init__(kind, x, y, length, finger, fingers)
+        pcell = copy_pcell(cell, kind, self.params, self.x + finger, self.y, rotation=1)
         check_diffusion(pcell, kind, self.pitch, finger, fingers)
 
     @property
