@@ -39,8 +39,8 @@ def parse_pattern(pattern):
     return bits
 
 
-def read_wave(path, column="v(y)"):
-    """Time and one signal from an ngspice wrdata file, with or without its header line."""
+def read_rows(path):
+    """Header names (lower case, or None without a header) and the rows of numbers of an ngspice wrdata file."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -49,32 +49,40 @@ def read_wave(path, column="v(y)"):
     if not lines:
         raise WaveformError(f"{path}: empty")
 
-    # locate the columns
+    # split off the header
     names = [name.lower() for name in lines[0]]
-    if names[0] == "time":
-        if column.lower() not in names:
-            raise WaveformError(f"{path}: no column {column}, only {' '.join(lines[0])}")
-        index = names.index(column.lower())
-        lines = lines[1:]
-    elif len(names) == 2:
-        index = 1
-    else:
-        raise WaveformError(f"{path}: {len(names)} columns and no header line")
+    header = names[0] == "time"
+    body = lines[1:] if header else lines
 
     # convert every row
-    width = len(names)
     rows = []
-    for number, words in enumerate(lines, 2 if names[0] == "time" else 1):
-        if len(words) != width:
-            raise WaveformError(f"{path} line {number}: {len(words)} columns, expected {width}")
+    for number, words in enumerate(body, 2 if header else 1):
+        if len(words) != len(names):
+            raise WaveformError(f"{path} line {number}: {len(words)} columns, expected {len(names)}")
         try:
-            rows.append((float(words[0]), float(words[index])))
+            rows.append([float(word) for word in words])
         except ValueError:
             raise WaveformError(f"{path} line {number}: not a number: {' '.join(words)}") from None
+    return (names if header else None), rows
+
+
+def read_wave(path, column="v(y)"):
+    """Time and one signal from an ngspice wrdata file, with or without its header line."""
+    names, rows = read_rows(path)
+
+    # locate the column
+    if names:
+        if column.lower() not in names:
+            raise WaveformError(f"{path}: no column {column}, only {' '.join(names)}")
+        index = names.index(column.lower())
+    elif rows and len(rows[0]) == 2:
+        index = 1
+    else:
+        raise WaveformError(f"{path}: {len(rows[0]) if rows else 0} columns and no header line")
     if not rows:
         raise WaveformError(f"{path}: a header and no data")
     data = numpy.array(rows)
-    return data[:, 0], data[:, 1]
+    return data[:, 0], data[:, index]
 
 
 def check_wave(time, y):

@@ -8,6 +8,9 @@ import sys
 
 import numpy
 
+from ebterm.charz import bits
+from ebterm.charz.bits import WaveformError
+
 INPUT = "v(a)"
 PAIRS = {
     "p": ("v(dp_pmos)", "v(dn_pmos)"),
@@ -16,10 +19,6 @@ PAIRS = {
 
 # a pair must sit this far apart, as a share of VDD, when an edge of A arrives
 SETTLED = 0.8
-
-
-class WaveformError(ValueError):
-    pass
 
 
 @dataclasses.dataclass
@@ -33,32 +32,13 @@ class Edge:
 
 def read_waves(path):
     """Time and every named column of an ngspice wrdata file written with wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveformError(f"{path}: {error.strerror}") from None
-    if not lines:
-        raise WaveformError(f"{path}: empty")
-
-    # check the header
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "time":
+    names, rows = bits.read_rows(path)
+    if names is None:
         raise WaveformError(f"{path}: the first line must name the columns, starting with time")
     wanted = [INPUT] + [name for pair in PAIRS.values() for name in pair]
     missing = [name for name in wanted if name not in names]
     if missing:
         raise WaveformError(f"{path}: no column {', '.join(missing)}")
-
-    # convert every row
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise WaveformError(f"{path} line {number}: {len(words)} columns, expected {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise WaveformError(f"{path} line {number}: not a number: {' '.join(words)}") from None
     if len(rows) < 2:
         raise WaveformError(f"{path}: {len(rows)} rows are no waveform")
     data = numpy.array(rows)
