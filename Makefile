@@ -140,11 +140,27 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/*/*.lef) 
 		|| { tail -40 build/block/flow.log; exit 1; }
 	@grep "Design area" build/block/logs/ihp-sg13g2/link_slice/base/6_report.log
 
-# the lane at gate level, as routed and with its link nets swapped, and the
-# link nets' routed resistance against an estimate from the routed DEF
+# the lane at gate level, as routed, with its link nets swapped, with Y held
+# low or high, with one wrong bit, and with the lane's latency, and the link
+# nets' routed resistance against an estimate from the routed DEF
+# The latency windows are the lane bench's figures at ff, tt and ss, each
+# widened at its late end by the kit sampler's setup time at that corner.
+GATESIM := $(PYTHON) -m ebterm.block.gatesim
+GATESIM_RUNS := build/block/gatesim
+LANE_FF := 572:735
+LANE_TT := 820:1039
+LANE_SS := 1261:1551
+
 block-check: block | $(SETUP)
-	$(PYTHON) -m ebterm.block.gatesim --folder build/block/gatesim/routed
-	$(PYTHON) -m ebterm.block.gatesim --patch tests/faults/link_swap.patch --expect errors --folder build/block/gatesim/link_swap
+	$(GATESIM) --folder $(GATESIM_RUNS)/routed
+	$(GATESIM) --patch tests/faults/link_swap.patch --expect errors --folder $(GATESIM_RUNS)/link_swap
+	$(GATESIM) --stuck 0 --expect broken --folder $(GATESIM_RUNS)/stuck_low
+	$(GATESIM) --stuck 1 --expect broken --folder $(GATESIM_RUNS)/stuck_high
+	$(GATESIM) --flip 150 --expect errors --folder $(GATESIM_RUNS)/wrong_bit
+	$(GATESIM) --lane 1309 --folder $(GATESIM_RUNS)/lane_late
+	$(GATESIM) --lane $(LANE_FF) --folder $(GATESIM_RUNS)/lane_ff
+	$(GATESIM) --lane $(LANE_TT) --folder $(GATESIM_RUNS)/lane_tt
+	$(GATESIM) --lane $(LANE_SS) --folder $(GATESIM_RUNS)/lane_ss
 	$(PYTHON) -m ebterm.block.linknets
 
 cases: | $(SETUP)
