@@ -141,7 +141,7 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/*/*.lef) 
 	@grep "Design area" build/block/logs/ihp-sg13g2/link_slice/base/6_report.log
 
 # the lane at gate level, as routed, with its link nets swapped, with Y held
-# low or high, with one wrong bit, and with the lane's latency, and the link
+# low or high from reset or after lock, with one wrong bit, and with the lane's latency, and the link
 # nets' routed resistance against an estimate from the routed DEF
 # The latency windows are the lane bench's figures at ff, tt and ss, each
 # widened at its late end by the kit sampler's setup time at that corner.
@@ -154,8 +154,10 @@ LANE_SS := 1261:1551
 block-check: block | $(SETUP)
 	$(GATESIM) --folder $(GATESIM_RUNS)/routed
 	$(GATESIM) --patch tests/faults/link_swap.patch --expect errors --folder $(GATESIM_RUNS)/link_swap
-	$(GATESIM) --stuck 0 --expect broken --folder $(GATESIM_RUNS)/stuck_low
-	$(GATESIM) --stuck 1 --expect broken --folder $(GATESIM_RUNS)/stuck_high
+	$(GATESIM) --stuck 0 --expect dead --folder $(GATESIM_RUNS)/stuck_low
+	$(GATESIM) --stuck 1 --expect dead --folder $(GATESIM_RUNS)/stuck_high
+	$(GATESIM) --stuck 0 --stuck-from 100 --expect dead --folder $(GATESIM_RUNS)/dies_low
+	$(GATESIM) --stuck 1 --stuck-from 100 --expect dead --folder $(GATESIM_RUNS)/dies_high
 	$(GATESIM) --flip 150 --expect errors --folder $(GATESIM_RUNS)/wrong_bit
 	$(GATESIM) --lane 1309 --folder $(GATESIM_RUNS)/lane_late
 	$(GATESIM) --lane $(LANE_FF) --folder $(GATESIM_RUNS)/lane_ff

@@ -41,6 +41,9 @@ def test_missing_or_garbled_result_fails(text):
     ((300, 1, 1), "broken", True),
     ((300, 0, 0), "broken", True),
     ((300, 0, 1), "broken", False),
+    ((300, 1, 0), "dead", True),
+    ((300, 1, 1), "dead", False),
+    ((300, 0, 0), "dead", False),
 ])
 def test_judge(result, expect, ok):
     assert gatesim.judge(result, expect, 300) is ok
@@ -117,6 +120,19 @@ def test_stuck_lane_reads_broken(tmp_path, level):
     print(f"gatesim: RTL with Y held at {level}")
     result = gatesim.run(RTL, str(tmp_path), stuck=level)
     assert gatesim.judge(result, "broken", gatesim.CYCLES)
+    assert gatesim.judge(result, "dead", gatesim.CYCLES)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_lane_that_dies_after_lock_reads_broken(tmp_path, level):
+    print(f"gatesim: RTL with Y held at {level} from cycle 100")
+    cycles, errors, locked = gatesim.run(RTL, str(tmp_path), stuck=level, stuck_from=100)
+    assert errors > 0 and locked == 0
+
+
+def test_stuck_from_outside_the_run_fails(tmp_path):
+    with pytest.raises(gatesim.GateSimError, match="outside"):
+        gatesim.run(RTL, str(tmp_path), stuck=0, stuck_from=gatesim.CYCLES)
 
 
 @pytest.mark.parametrize("flip", [100, 290])

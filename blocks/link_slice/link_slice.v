@@ -92,35 +92,100 @@ module prbs7_checker (
   input  clk,
   input  rst_n,
   input  data,
+  output [7:0] error_count,
+  output locked
+);
+
+  reg  rise_sample, fall_sample, fall_retimed;
+  wire rise_error, fall_error, rise_locked, fall_locked;
+  wire [7:0] rise_count, fall_count;
+  reg  chosen, decided;
+
+  // sample the receiver's output on both clock edges
+  // The lane's latency spans most of a clock over the corners, so one of the
+  // two phases always lies inside the eye, and the first to lock is kept.
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      rise_sample <= 1'b0;
+    else
+      rise_sample <= data;
+
+  always @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      fall_sample <= 1'b0;
+    else
+      fall_sample <= data;
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      fall_retimed <= 1'b0;
+    else
+      fall_retimed <= fall_sample;
+
+  // one check on each phase
+  prbs7_check rise_check (
+    .clk(clk), .rst_n(rst_n), .sampled(rise_sample),
+    .error(rise_error), .error_count(rise_count), .locked(rise_locked));
+  prbs7_check fall_check (
+    .clk(clk), .rst_n(rst_n), .sampled(fall_retimed),
+    .error(fall_error), .error_count(fall_count), .locked(fall_locked));
+
+  // keep the first phase to lock, the rising edge on a tie
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      decided <= 1'b0;
+      chosen <= 1'b0;
+    end else if (!decided && (rise_locked || fall_locked)) begin
+      decided <= 1'b1;
+      chosen <= !rise_locked;
+    end
+
+  // Until a phase is kept, the count is the better phase's.
+  assign error_count = decided ? (chosen ? fall_count : rise_count)
+                               : (fall_count < rise_count ? fall_count : rise_count);
+  assign locked = decided && (chosen ? fall_locked : rise_locked);
+
+endmodule
+
+module prbs7_check (
+  input  clk,
+  input  rst_n,
+  input  sampled,
+  output error,
   output reg [7:0] error_count,
   output locked
 );
 
-  reg       sampled;
-  reg [6:0] history;
-  reg [3:0] filled;
-  reg [4:0] good_run;
-  wire      primed = filled == 4'd8;
-  wire      error = primed && (sampled != (history[6] ^ history[5]));
+  reg  [6:0] history;
+  reg  [4:0] waited;
+  reg        primed;
+  reg  [4:0] good_run;
+  wire       valid = waited >= 5'd2;
+  wire       compare = valid && (primed || !sampled);
+  wire       wrong = sampled != (history[6] ^ history[5]);
 
-  // sample the receiver's output once before use
+  // The generator sends ones while it is held in reset, so the history starts
+  // as all ones and the compare starts at the first zero, whatever the lane's
+  // latency. The samples of the first two clocks are the samplers' reset
+  // values and are skipped.
+  assign error = compare && wrong;
+
+  // time since reset, to 31 clocks
   always @(posedge clk or negedge rst_n)
     if (!rst_n)
-      sampled <= 1'b0;
-    else
-      sampled <= data;
+      waited <= 5'd0;
+    else if (waited != 5'd31)
+      waited <= waited + 5'd1;
 
   // self-synchronising history of received bits
-  // The first entry is the sampler's reset value, so the compare waits for
-  // eight bits, until it has left the history.
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      history <= 7'd0;
-      filled <= 4'd0;
-    end else begin
+      history <= 7'h7f;
+      primed <= 1'b0;
+    end else if (valid) begin
       history <= {history[5:0], sampled};
-      if (!primed)
-        filled <= filled + 4'd1;
+      if (!sampled)
+        primed <= 1'b1;
     end
 
   // saturating error count
@@ -136,7 +201,7 @@ module prbs7_checker (
       good_run <= 5'd0;
     else if (error)
       good_run <= 5'd0;
-    else if (primed && good_run != 5'd31)
+    else if (compare && good_run != 5'd31)
       good_run <= good_run + 5'd1;
   assign locked = good_run == 5'd31;
 

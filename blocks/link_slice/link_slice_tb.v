@@ -4,8 +4,10 @@
 
 module link_slice_tb;
   parameter CYCLES = 300;
-  // -1 leaves the first lane's Y alone, 0 or 1 holds it there from reset
+  // -1 leaves the first lane's Y alone, 0 or 1 holds it there from the
+  // cycle STUCK_FROM after reset
   parameter STUCK = -1;
+  parameter STUCK_FROM = 0;
   // a cycle at which the first lane's Y is inverted for one bit, or -1
   parameter FLIP_AT = -1;
 
@@ -26,13 +28,13 @@ module link_slice_tb;
     // release reset away from the clock edge
     #2.25 rst_n = 1'b1;
 
-    // hold Y on request, as a dead lane does
-    if (STUCK == 0)
-      force dut.lane1_y = 1'b0;
-    else if (STUCK == 1)
-      force dut.lane1_y = 1'b1;
-
     for (cycle = 0; cycle < CYCLES; cycle = cycle + 1) begin
+      // hold Y on request, as a dead lane does
+      if (cycle == STUCK_FROM && STUCK == 0)
+        force dut.lane1_y = 1'b0;
+      else if (cycle == STUCK_FROM && STUCK == 1)
+        force dut.lane1_y = 1'b1;
+
       @(posedge clk);
 
       // send one wrong bit on request, away from the lane's edges

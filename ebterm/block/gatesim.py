@@ -44,6 +44,8 @@ def judge(result, expect, cycles):
         return errors > 0
     if expect == "broken":
         return errors > 0 or locked == 0
+    if expect == "dead":
+        return errors > 0 and locked == 0
     raise GateSimError(f"unknown expectation {expect!r}")
 
 
@@ -76,7 +78,7 @@ def models(lane=None):
     return cells + library
 
 
-def run(netlist, folder, cycles=CYCLES, patch=None, stuck=None, lane=None, seed=1, flip=None):
+def run(netlist, folder, cycles=CYCLES, patch=None, stuck=None, lane=None, seed=1, flip=None, stuck_from=0):
     if not os.path.exists(netlist):
         raise GateSimError(f"no netlist {netlist}; run make block first")
     for tool in ("iverilog", "vvp"):
@@ -101,7 +103,9 @@ def run(netlist, folder, cycles=CYCLES, patch=None, stuck=None, lane=None, seed=
     if stuck is not None:
         if stuck not in (0, 1):
             raise GateSimError(f"a stuck lane is held at 0 or 1, not {stuck!r}")
-        compile_line += ["-P", f"link_slice_tb.STUCK={stuck}"]
+        if not 0 <= stuck_from < cycles:
+            raise GateSimError(f"Y held from cycle {stuck_from} lies outside the run of {cycles} cycles")
+        compile_line += ["-P", f"link_slice_tb.STUCK={stuck}", "-P", f"link_slice_tb.STUCK_FROM={stuck_from}"]
     if flip is not None:
         if not 0 <= flip < cycles - 1:
             raise GateSimError(f"the wrong bit at cycle {flip} lies outside the run of {cycles} cycles")
@@ -123,9 +127,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ebterm.block.gatesim")
     parser.add_argument("--netlist", default=NETLIST)
     parser.add_argument("--patch", help="planted fault, applied to a copy of the netlist")
-    parser.add_argument("--expect", choices=("clean", "errors", "broken"), default="clean")
+    parser.add_argument("--expect", choices=("clean", "errors", "broken", "dead"), default="clean")
     parser.add_argument("--stuck", type=int, choices=(0, 1), help="hold the first lane's Y from reset")
     parser.add_argument("--lane", help="lane latency in ps, EARLY:LATE or one value, after each launching edge")
+    parser.add_argument("--stuck-from", type=int, default=0, help="cycle from which Y is held")
     parser.add_argument("--flip", type=int, help="invert Y for one bit at this cycle")
     parser.add_argument("--seed", type=int, default=1, help="seed of the lane's latency draws")
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -135,7 +140,8 @@ def main(argv=None):
     folder = args.folder or tempfile.mkdtemp(prefix="gatesim-")
     try:
         lane = read_window(args.lane) if args.lane else None
-        result = run(args.netlist, folder, args.cycles, args.patch, args.stuck, lane, args.seed, args.flip)
+        result = run(args.netlist, folder, args.cycles, args.patch, args.stuck, lane, args.seed, args.flip,
+                     args.stuck_from)
         ok = judge(result, args.expect, args.cycles)
     except GateSimError as error:
         print(f"gatesim: {error}", file=sys.stderr)
@@ -147,6 +153,8 @@ def main(argv=None):
     name = os.path.basename(args.patch) if args.patch else os.path.basename(args.netlist)
     if args.stuck is not None:
         name += f", Y held at {args.stuck}"
+        if args.stuck_from:
+            name += f" from cycle {args.stuck_from}"
     if args.flip is not None:
         name += f", one wrong bit at cycle {args.flip}"
     if lane:
