@@ -167,8 +167,12 @@ module prbs7_check (
   // The generator sends ones while it is held in reset, so the history starts
   // as all ones and the compare starts at the first zero, whatever the lane's
   // latency. The samples of the first two clocks are the samplers' reset
-  // values and are skipped.
-  assign error = compare && wrong;
+  // values and are skipped. An all-zero history predicts a zero, so seven
+  // zeros with a zero sampled are an error of their own, because PRBS7 never
+  // sends more than six. A lane that sends no zero counts errors once the
+  // pattern's first zero is overdue.
+  assign error = compare ? (wrong || (history == 7'd0 && !sampled))
+                         : (valid && waited == 5'd31);
 
   // time since reset, to 31 clocks
   always @(posedge clk or negedge rst_n)
