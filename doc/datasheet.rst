@@ -34,7 +34,9 @@ eb_rterm_s
 eb_rterm_s is a 100 ohm differential termination for the receiver end of a link.
 It holds two straight rppd halves in series between P and N, and their junction is the centre tap CT.
 The substrate under both halves is tied to VSS by a ptap1 guard ring.
-You can leave CT open for a plain 100 ohm load, or tie it to a capacitor to give the common mode a low impedance.
+You can leave CT open for a plain 100 ohm load, and the common-mode loop's rows in the eb_cmfb section hold with CT open.
+A capacitor from CT to ground gives the common mode a low impedance, but it can take the loop's phase margin below the 45 degrees of cmfb_pm.
+With eb_tx_x1, eb_cmfb, eb_rterm_s and eb_rx_cmp on the link slice's routed link nets at tt and ss, 200 pF or 2 nF on CT leaves less than 45 degrees (the loop stays stable, with one unity crossing), while 20 pF and 20 nF keep the margin above it.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +305,7 @@ The two halves of the bridge are drawn as mirror images about the cell's centre 
      - highest rate of the list (1 to 6 Gb/s) with the eye open by half the swing
      - at least 1.0 Gb/s
      - 6 Gb/s, the top of the list
-     - 6 Gb/s, the top of the list
+     - 6 Gb/s with the bench's ideal data edge on A, but isolated bits at 6 Gb/s are lost with A from a kit sg13g2_buf_4
      - 6 Gb/s, the top of the list
    * - tx_epb
      - supply energy per bit at 1 Gb/s, eb_tx_x1 alone
@@ -317,9 +319,15 @@ The supply current and energy are eb_tx_x1's own, ICM included, and eb_cmfb's su
 With the kit inverter chains of the earlier benches the common mode over whole bits reached 525.4 mV to 632.3 mV at tt, 533.7 mV to 667.1 mV at ss and 494.9 mV to 621.3 mV at ff (``signoff sim signoff/ebterm.toml tx`` on the pre-driver's branch before the change).
 The swing follows the reference's output (44.3 uA at ss, 55.5 uA at ff), and over temperature and supply it stays within 93.1 mV to 108.5 mV (row tx_vod_pvt, in the reference's section above).
 
+The tx bench drives A of eb_predrv from an ideal source with ramps of 0.05 bit (about 8 ps at 6 Gb/s).
+With A from a kit sg13g2_buf_4, the source of the predrv bench, every isolated bit of a 6 Gb/s PRBS7 pattern at ss is lost inside eb_predrv.
+None of its four outputs moves for that bit, and the differential output at the bit's centre has the wrong sign.
+At tt and ff, 6 Gb/s holds with either source.
+
 Because eb_cmfb sits on the transmitter's ground, Vcm follows a ground shift almost one for one (9.65 mV for 10 mV at each corner), and VCMB moves by about 10 mV with it.
 With the clamped ideal amplifier that stood in for eb_cmfb before, whose 0.60 V was taken from the bias ground, the previous ``signoff run`` read Vcm at 602.25 mV to 602.96 mV at the three corners and shifts, and the edges reached 562.0 mV to 618.1 mV at tt, 577.3 mV to 617.8 mV at ss and 534.4 mV to 628.2 mV at ff.
-With one pair on both switch types, all four switches were briefly near off during each edge and the common mode dipped to about 0.47 V on the schematic; eb_predrv keeps one switch of each type on through the edge.
+With one pair on both switch types, all four switches were briefly near off during each edge and the common mode dipped to about 0.47 V on the schematic.
+eb_predrv keeps one switch of each type on through the edge when A comes from a kit sg13g2_buf_4 (see the eb_predrv section).
 
 ``pytest tests/test_tx_bench.py -s`` compares the schematic at tt with hand calculations: the tail current (800/848 of the supply current, the rest in the PMOS diode and the ICM copy) times 100 ohm in parallel with both sense resistors gives Vod within 5%, with the sign of each polarity, and the supply current times VDD over 1 ns gives the energy per bit within 5%.
 
@@ -405,7 +413,7 @@ Placed one above the other at the same x, eb_tx_x2 and eb_cmfb pass the kit's fr
      - highest rate of the list (1 to 6 Gb/s) with the eye open by half the swing
      - at least 1.0 Gb/s
      - 6 Gb/s, the top of the list
-     - 6 Gb/s, the top of the list
+     - 6 Gb/s with the bench's ideal data edge on A, but isolated bits at 6 Gb/s are lost with A from a kit sg13g2_buf_4
      - 6 Gb/s, the top of the list
    * - tx2_epb
      - supply energy per bit at 1 Gb/s, eb_tx_x2 alone
@@ -415,7 +423,7 @@ Placed one above the other at the same x, eb_tx_x2 and eb_cmfb pass the kit's fr
      - not stated
 
 These figures are from ``signoff sim signoff/ebterm.toml tx2_dc --corner C`` and ``signoff sim signoff/ebterm.toml tx2 --corner C`` for C = tt, ss and ff, on the extracted netlists with parasitics "rc" (``benches/tx2_dc.sp`` and ``benches/tx2.sp``).
-The benches are those of eb_tx_x1 with eb_tx_x2 in its place: the loop is closed by the extracted eb_cmfb on the transmitter's own ground, IBIAS comes from the extracted eb_bias_ref, and the tx2 bench drives the gates through the extracted eb_predrv.
+The benches are those of eb_tx_x1 with eb_tx_x2 in its place: the loop is closed by the extracted eb_cmfb on the transmitter's own ground, IBIAS comes from the extracted eb_bias_ref, and the tx2 bench drives the gates through the extracted eb_predrv from the same ideal edge on A.
 Because eb_cmfb sits on the transmitter's ground, Vcm again follows a ground shift almost one for one.
 
 Headroom
@@ -466,7 +474,7 @@ These are from a copy of ``benches/cmfb.sp`` with eb_tx_x2 in the place of eb_tx
 Pre-driver
 ~~~~~~~~~~
 
-eb_predrv drives eb_tx_x2 within its crossing rows.
+With A from a kit sg13g2_buf_4, eb_predrv drives eb_tx_x2 within its crossing rows.
 The gate pins of eb_tx_x2 read 76.3 fF (PMOS switches) and 51.7 fF (NMOS switches) in ``lib/ebterm_tt.lib``, against 72.0 fF and 48.9 fF on eb_tx_x1, because the larger swing adds Miller charge to the same switches.
 With the extracted eb_tx_x2 as load in a copy of ``benches/predrv.sp`` (``signoff sim`` with the bench's deck pointed at the copy), the PMOS-switch pair crosses at 21.62% (tt) and 20.28% (ss) of VDD and the NMOS-switch pair at 77.56% and 78.34%, against at most 30% and at least 70%.
 The skew between the 50% crossings is 36.59 ps at tt and 61.60 ps at ss, close to the 34.22 ps and 58.01 ps with eb_tx_x1 because the switch gates are the same, and row predrv_skew stays open.
@@ -596,7 +604,7 @@ Placed one above the other at the same x, eb_tx_x1 and eb_cmfb pass the kit's DR
      - 598.4 um\ :sup:`2`
      - 598.4 um\ :sup:`2`
 
-The loop figures are from ``signoff run signoff/ebterm.toml --only spec -j 3`` on the extracted netlists (``benches/cmfb.sp``, read from ``build/signoff/ebterm/spec/cmfb/``), with eb_rterm_s and eb_rx_cmp as the load and IBIAS from eb_bias_ref.
+The loop figures are from ``signoff run signoff/ebterm.toml --only spec -j 3`` on the extracted netlists (``benches/cmfb.sp``, read from ``build/signoff/ebterm/spec/cmfb/``), with eb_rterm_s (CT open) and eb_rx_cmp as the load and IBIAS from eb_bias_ref.
 The bench breaks the loop at VCMB, between the amplifier's output and the sink gate, with Middlebrook's double injection of a voltage and a current, so the operating point is that of the closed loop.
 The supply current is from the same run's tx_dc bench (figure cm_idd_ua) and the area from ``signoff run signoff/ebterm.toml --only drawn``.
 The pads move the margin by less than 1 degree, because the loop's second pole is set by the transmitter's output stage and not by the output capacitance.
@@ -677,7 +685,7 @@ The mirror device on the output side is 17% wider than the one on the diode side
      - 188.4 uA
      - 155.4 uA
    * - rx_tpd
-     - input crossing to Y at 50% of VDD, \|Vid\| = 100 mV, worst edge, 5 fF on Y
+     - input crossing to Y at 50% of VDD, \|Vid\| = 100 mV, worst edge, 5 fF on Y, vcm 0.60 V
      - at most 300 ps
      - 234.9 ps
      - 291.9 ps
@@ -696,8 +704,9 @@ These figures are from ``signoff sim signoff/ebterm.toml rx --corner tt,ss,ff``,
 The offsets are read from each sample's run of the rx_dc bench (seeds 1 to 30), and the sigma is the sample standard deviation.
 The supply current counts the receiver's own supply only, not the 50 uA that it sinks from eb_bias_ref.
 
-The delay at ss, where the bandgap reference gives the receiver less than 50 uA, lies 8.1 ps inside its limit.
-At ff the receiver passes at 20 mV at every common mode, with 199.2 ps of delay and 6 Gb/s, the top of the list.
+At 0.60 V the delay at ss, where the bandgap reference gives the receiver less than 50 uA, lies 8.1 ps inside its limit.
+At 0.45 V the worst edge at ss takes longer than 300 ps and fails the limit, also with the time step halved.
+At ff the receiver passes at 20 mV at every common mode, and the rx bench reads 199.2 ps of delay and 6 Gb/s, the top of the list, at 0.60 V.
 The offset at ss and 0.45 V lies 2.7 mV inside its limit.
 Part of that margin comes from the draws that seeds 1 to 30 happen to pick, because over 200 samples of the extracted cell (``make rx-mismatch``, ``doc/rx_mismatch.rst``) the sigma there is 6.26 mV against 6.12 mV before the second stage was folded, the same within the sampling error, and \|mean\| + 3 sigma is 21.13 mV.
 Its mean comes from the circuit, because with no mismatch the extracted cell reads +1.72 mV at tt and -2.11 mV at ss at 0.45 V (``signoff sim signoff/ebterm.toml rx_dc --corner tt,ss --samples 0 --at vcm=0.45``).
@@ -718,7 +727,7 @@ eb_predrv turns one CMOS input A into the gate drive of one eb_tx_x1: a compleme
 A pass gate on the true side and an inverter on the complement side split A into two chains of two inverters, whose stages are pulled into step by cross-coupled keepers.
 Each output stage drives one switch gate of about 0.15 pF to 0.2 pF.
 The PMOS-switch pair has strong pull-downs and a weak pre-stage, so each of its outputs rises late and the pair crosses low, and the NMOS-switch pair has weak pull-downs, so it crosses high.
-One PMOS switch and one NMOS switch of the bridge are therefore always on, and the transmitter's common mode no longer dips on every edge.
+With A from a kit sg13g2_buf_4, as in the predrv bench, one PMOS switch and one NMOS switch of the bridge are therefore always on, and the transmitter's common mode no longer dips on every edge.
 It is a row cell, one template height (two kit rows) tall, 46.56 um by 7.56 um (352 um\ :sup:`2` as signoff measures it), with its contacts on the site grid so that it abuts itself in R0 and MX.
 
 .. list-table::
@@ -769,6 +778,10 @@ It is a row cell, one template height (two kit rows) tall, 46.56 um by 7.56 um (
      - 25.59 ps, not met
 
 These figures are from ``signoff run signoff/ebterm.toml`` on the extracted netlists with eb_tx_x1 as load (``benches/predrv.sp``, read by ``ebterm.charz.predrv``), on the pre-driver's branch before it joined the library.
+The crossing rows hold with A from a kit sg13g2_buf_4, as in the bench, and slower edges within the Liberty's max_transition of 2.5074 ns fail them.
+With eb_tx_x1 as load and A ramped at the Liberty's index slews, the PMOS-switch pair crosses above 30% and the NMOS-switch pair below 70% of VDD at 0.3294 ns (tt and ff) and at 1.263 ns (tt, ss and ff), where the PMOS-switch pair already crosses above half of VDD.
+At 2.5074 ns both pairs cross on the wrong side of the middle at all three corners, so both switches of a type are nearly off together and the common mode dips.
+Every output still switches once and the bits arrive.
 The skew row is not met and stays in ``signoff/pending``.
 A pair that crosses at 30% of VDD has its two 50% crossings apart by at least the time the falling output takes from 50% down to the crossing and the rising one takes back up, and at ss with about 0.2 pF of PMOS switch gate 15 ps needs about 7 mA into each output, about ten times the drive of this cell.
 A schematic sizing with that drive reached 14.8 ps at ss, but drew 2.4 pJ an edge against 0.4 pJ and would take the link past its 2.0 pJ/b.
