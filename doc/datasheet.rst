@@ -690,7 +690,7 @@ The mirror device on the output side is 17% wider than the one on the diode side
      - 234.9 ps
      - 291.9 ps
    * - rx_rate
-     - highest rate of the list (0.5 to 6 Gb/s) with every bit right at \|Vid\| = 100 mV, read at Y by ``ebterm.charz.bits``
+     - highest rate of the list (0.5 to 6 Gb/s) with every bit right at \|Vid\| = 100 mV and vcm 0.60 V, read at Y by ``ebterm.charz.bits``
      - at least 1.0 Gb/s
      - 6 Gb/s
      - 5 Gb/s
@@ -820,7 +820,7 @@ The same bench drives a second eb_tx_x1 from the kit inverter chains that the be
 
 eb_predrv is timed from A, which comes from a kit sg13g2_buf_4, while the kit chains are timed from the ideal data edge.
 The leakage includes the gate leakage of the switches each driver holds.
-The pre-driver costs twice the energy of the kit chains a bit and about seven times their area, and buys a transmitter common mode that stays inside 562 mV to 617 mV over whole bits at tt (row tx_vcm_edges), where one pair of kit chains swings it from 525 mV to 632 mV.
+The pre-driver costs twice the energy of the kit chains a bit and about seven times their area, and buys a transmitter common mode that stays inside 548.5 mV to 622.7 mV over whole bits at tt (row tx_vcm_edges), where one pair of kit chains swings it from 525 mV to 632 mV.
 
 Row ties and fill
 -----------------
