@@ -92,12 +92,14 @@ module prbs7_checker (
   input  clk,
   input  rst_n,
   input  data,
-  output [7:0] error_count,
-  output locked
+  output reg [7:0] error_count,
+  output reg locked
 );
 
   reg  rise_sample, fall_sample, fall_retimed;
-  wire rise_error, fall_error, rise_locked, fall_locked;
+  reg  [4:0] waited;
+  reg  valid, overdue;
+  wire rise_locked, fall_locked;
   wire [7:0] rise_count, fall_count;
   reg  chosen, decided;
 
@@ -122,13 +124,28 @@ module prbs7_checker (
     else
       fall_retimed <= fall_sample;
 
+  // time since reset, to 31 clocks
+  // The samples of the first two clocks are the samplers' reset values, and
+  // after 31 clocks the pattern's first zero is overdue at any lane latency.
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      waited <= 5'd0;
+      valid <= 1'b0;
+      overdue <= 1'b0;
+    end else begin
+      if (waited != 5'd31)
+        waited <= waited + 5'd1;
+      valid <= waited >= 5'd1;
+      overdue <= waited >= 5'd30;
+    end
+
   // one check on each phase
   prbs7_check rise_check (
-    .clk(clk), .rst_n(rst_n), .sampled(rise_sample),
-    .error(rise_error), .error_count(rise_count), .locked(rise_locked));
+    .clk(clk), .rst_n(rst_n), .sampled(rise_sample), .valid(valid), .overdue(overdue),
+    .error_count(rise_count), .locked(rise_locked));
   prbs7_check fall_check (
-    .clk(clk), .rst_n(rst_n), .sampled(fall_retimed),
-    .error(fall_error), .error_count(fall_count), .locked(fall_locked));
+    .clk(clk), .rst_n(rst_n), .sampled(fall_retimed), .valid(valid), .overdue(overdue),
+    .error_count(fall_count), .locked(fall_locked));
 
   // keep the first phase to lock, the rising edge on a tie
   always @(posedge clk or negedge rst_n)
@@ -140,10 +157,16 @@ module prbs7_checker (
       chosen <= !rise_locked;
     end
 
-  // Until a phase is kept, the count is the better phase's.
-  assign error_count = decided ? (chosen ? fall_count : rise_count)
-                               : (fall_count < rise_count ? fall_count : rise_count);
-  assign locked = decided && (chosen ? fall_locked : rise_locked);
+  // register the result; until a phase is kept, the count is the better phase's
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      error_count <= 8'd0;
+      locked <= 1'b0;
+    end else begin
+      error_count <= decided ? (chosen ? fall_count : rise_count)
+                             : (fall_count < rise_count ? fall_count : rise_count);
+      locked <= decided && (chosen ? fall_locked : rise_locked);
+    end
 
 endmodule
 
@@ -151,35 +174,32 @@ module prbs7_check (
   input  clk,
   input  rst_n,
   input  sampled,
-  output error,
+  input  valid,
+  input  overdue,
   output reg [7:0] error_count,
   output locked
 );
 
   reg  [6:0] history;
-  reg  [4:0] waited;
   reg        primed;
+  reg        error, compared;
   reg  [4:0] good_run;
-  wire       valid = waited >= 5'd2;
   wire       compare = valid && (primed || !sampled);
   wire       wrong = sampled != (history[6] ^ history[5]);
 
   // The generator sends ones while it is held in reset, so the history starts
   // as all ones and the compare starts at the first zero, whatever the lane's
-  // latency. The samples of the first two clocks are the samplers' reset
-  // values and are skipped. An all-zero history predicts a zero, so seven
-  // zeros with a zero sampled are an error of their own, because PRBS7 never
-  // sends more than six. A lane that sends no zero counts errors once the
-  // pattern's first zero is overdue.
-  assign error = compare ? (wrong || (history == 7'd0 && !sampled))
-                         : (valid && waited == 5'd31);
-
-  // time since reset, to 31 clocks
+  // latency. An all-zero history predicts a zero, so seven zeros with a zero
+  // sampled are an error of their own, because PRBS7 never sends more than
+  // six. A lane that sends no zero counts errors once the first is overdue.
   always @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      waited <= 5'd0;
-    else if (waited != 5'd31)
-      waited <= waited + 5'd1;
+    if (!rst_n) begin
+      error <= 1'b0;
+      compared <= 1'b0;
+    end else begin
+      error <= compare ? (wrong || (history == 7'd0 && !sampled)) : (valid && overdue);
+      compared <= compare;
+    end
 
   // self-synchronising history of received bits
   always @(posedge clk or negedge rst_n)
@@ -205,7 +225,7 @@ module prbs7_check (
       good_run <= 5'd0;
     else if (error)
       good_run <= 5'd0;
-    else if (compare && good_run != 5'd31)
+    else if (compared && good_run != 5'd31)
       good_run <= good_run + 5'd1;
   assign locked = good_run == 5'd31;
 
