@@ -101,7 +101,7 @@ module prbs7_checker (
   reg  valid, overdue;
   wire rise_locked, fall_locked;
   wire [7:0] rise_count, fall_count;
-  reg  chosen, decided;
+  reg  chosen, decided, fall_better;
 
   // sample the receiver's output on both clock edges
   // The lane's latency spans most of a clock over the corners, so one of the
@@ -158,13 +158,16 @@ module prbs7_checker (
     end
 
   // register the result; until a phase is kept, the count is the better phase's
+  // The two counts are compared a clock ahead of the choice, to keep the
+  // comparator out of the output register's path.
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      fall_better <= 1'b0;
       error_count <= 8'd0;
       locked <= 1'b0;
     end else begin
-      error_count <= decided ? (chosen ? fall_count : rise_count)
-                             : (fall_count < rise_count ? fall_count : rise_count);
+      fall_better <= fall_count < rise_count;
+      error_count <= (decided ? chosen : fall_better) ? fall_count : rise_count;
       locked <= decided && (chosen ? fall_locked : rise_locked);
     end
 
