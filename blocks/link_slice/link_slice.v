@@ -27,8 +27,8 @@ module link_slice (
   wire dp2_pmos, dn2_pmos, dp2_nmos, dn2_nmos;
   wire tx2_ibias, lane2_vcmb, lane2_cms, lane2_icm;
   wire lane1_y;
+  wire lane1_rise, lane1_fall, lane2_rise, lane2_fall;
   reg  select;
-  wire received;
 
   // pattern
   prbs7_generator pattern (.clk(clk), .rst_n(rst_n), .data(data));
@@ -56,17 +56,24 @@ module link_slice (
   eb_cmfb cmfb2 (.CMS(lane2_cms), .ICM(lane2_icm), .VCMB(lane2_vcmb));
   eb_rterm_b term2 (.P(lane2_link_p), .N(lane2_link_n), .CT(lane2_ct));
 
+  // sample each lane's output on both clock edges
+  // The lane select follows the samplers, so that no path from the select
+  // flop ends at a falling-edge sampler half a clock later.
+  lane_sampler sample1 (.clk(clk), .rst_n(rst_n), .y(lane1_y), .rise(lane1_rise), .fall(lane1_fall));
+  lane_sampler sample2 (.clk(clk), .rst_n(rst_n), .y(lane2_y), .rise(lane2_rise), .fall(lane2_fall));
+
   // lane select
   always @(posedge clk or negedge rst_n)
     if (!rst_n)
       select <= 1'b0;
     else
       select <= lane_select;
-  assign received = select ? lane2_y : lane1_y;
 
   // checker
   prbs7_checker check (
-    .clk(clk), .rst_n(rst_n), .data(received), .error_count(error_count), .locked(locked));
+    .clk(clk), .rst_n(rst_n),
+    .rise(select ? lane2_rise : lane1_rise), .fall(select ? lane2_fall : lane1_fall),
+    .error_count(error_count), .locked(locked));
 
 endmodule
 
@@ -88,41 +95,54 @@ module prbs7_generator (
 
 endmodule
 
-module prbs7_checker (
+module lane_sampler (
   input  clk,
   input  rst_n,
-  input  data,
-  output reg [7:0] error_count,
-  output reg locked
+  input  y,
+  output reg rise,
+  output reg fall
 );
 
-  reg  rise_sample, fall_sample, fall_retimed;
-  reg  [4:0] waited;
-  reg  valid, overdue;
-  wire rise_locked, fall_locked;
-  wire [7:0] rise_count, fall_count;
-  reg  chosen, decided, fall_better;
+  reg fall_sample;
 
-  // sample the receiver's output on both clock edges
+  // sample on the rising and on the falling edge
   // The lane's latency spans most of a clock over the corners, so one of the
-  // two phases always lies inside the eye, and the first to lock is kept.
+  // two phases always lies inside the eye.
   always @(posedge clk or negedge rst_n)
     if (!rst_n)
-      rise_sample <= 1'b0;
+      rise <= 1'b0;
     else
-      rise_sample <= data;
+      rise <= y;
 
   always @(negedge clk or negedge rst_n)
     if (!rst_n)
       fall_sample <= 1'b0;
     else
-      fall_sample <= data;
+      fall_sample <= y;
 
+  // retime the falling-edge sample to the rising edge
   always @(posedge clk or negedge rst_n)
     if (!rst_n)
-      fall_retimed <= 1'b0;
+      fall <= 1'b0;
     else
-      fall_retimed <= fall_sample;
+      fall <= fall_sample;
+
+endmodule
+
+module prbs7_checker (
+  input  clk,
+  input  rst_n,
+  input  rise,
+  input  fall,
+  output reg [7:0] error_count,
+  output reg locked
+);
+
+  reg  [4:0] waited;
+  reg  valid, overdue;
+  wire rise_locked, fall_locked;
+  wire [7:0] rise_count, fall_count;
+  reg  chosen, decided, fall_better;
 
   // time since reset, to 31 clocks
   // The samples of the first two clocks are the samplers' reset values, and
@@ -139,12 +159,12 @@ module prbs7_checker (
       overdue <= waited >= 5'd30;
     end
 
-  // one check on each phase
+  // one check on each phase, and the first to lock is kept
   prbs7_check rise_check (
-    .clk(clk), .rst_n(rst_n), .sampled(rise_sample), .valid(valid), .overdue(overdue),
+    .clk(clk), .rst_n(rst_n), .sampled(rise), .valid(valid), .overdue(overdue),
     .error_count(rise_count), .locked(rise_locked));
   prbs7_check fall_check (
-    .clk(clk), .rst_n(rst_n), .sampled(fall_retimed), .valid(valid), .overdue(overdue),
+    .clk(clk), .rst_n(rst_n), .sampled(fall), .valid(valid), .overdue(overdue),
     .error_count(fall_count), .locked(fall_locked));
 
   // keep the first phase to lock, the rising edge on a tie
