@@ -1,0 +1,85 @@
+* lane: the link slice's first lane from its PRBS7 flop to the checker's sampler, on the slice's 1.0 ns clock
+
+* bit clock, rising through mid-supply at 0.5 ns and every 1 ns after
+VCLK CLK 0 pulse(0 {vdd} 475p 50p 50p 450p 1n)
+
+* D of the generator's last flop, the slice's PRBS7 one bit ahead
+* The pattern starts from the seed 7'h7f, so the first edge loads a one, and the
+* edges sit 300 ps after each rising clock edge, as from the previous flop. After
+* bit 49 D holds, so that every edge of DATA reaches RECEIVED before the run ends.
+* bits 0 to 49: 11111110000001000001100001010001111001000101100111
+VNEXT NEXT 0 pwl(0 {vdd}
++ 6.775n {vdd} 6.825n 0 12.775n 0 12.825n {vdd}
++ 13.775n {vdd} 13.825n 0 18.775n 0 18.825n {vdd}
++ 20.775n {vdd} 20.825n 0 24.775n 0 24.825n {vdd}
++ 25.775n {vdd} 25.825n 0 26.775n 0 26.825n {vdd}
++ 27.775n {vdd} 27.825n 0 30.775n 0 30.825n {vdd}
++ 34.775n {vdd} 34.825n 0 36.775n 0 36.825n {vdd}
++ 37.775n {vdd} 37.825n 0 40.775n 0 40.825n {vdd}
++ 41.775n {vdd} 41.825n 0 42.775n 0 42.825n {vdd}
++ 44.775n {vdd} 44.825n 0 46.775n 0 46.825n {vdd})
+* The operating point may leave this flop low, and its first edge then loads the
+* seed's first one, so the post step reads DATA from its first fall.
+XGEN DATA DATA_N CLK NEXT VDD VDD VSS sg13g2_dfrbp_1
+
+* first lane
+Xpre DATA DP_PMOS DN_PMOS DP_NMOS DN_NMOS VDDDRV VSS eb_predrv
+Xtx DP_PMOS DN_PMOS DP_NMOS DN_NMOS TXP TXN IBTX VCMB CMS ICM VDDTX VSS eb_tx_x1
+Xcm CMS ICM VCMB VDDCM VSS eb_cmfb
+Xterm LINKP LINKN CT VDD VSS eb_rterm_s
+Xrx RXP RXN Y IBRX VDDRX VSS eb_rx_cmp
+
+* routed link nets, transmitter to termination to receiver
+* Each segment takes a share of its net's capacitance in proportion to its
+* resistance, as for a wire of one width, and puts half of it at either end.
+RP1 TXP LINKP 141.9
+RP2 LINKP RXP 92.0
+CP1 TXP VSS 4.00f
+CP2 LINKP VSS 6.60f
+CP3 RXP VSS 2.60f
+RN1 TXN LINKN 63.8
+RN2 LINKN RXN 11.5
+CN1 TXN VSS 1.36f
+CN2 LINKN VSS 1.60f
+CN3 RXN VSS 0.24f
+
+* second lane, from the same DATA
+* Its receiver is not drawn, so its link nets end at the termination.
+Xpre2 DATA DP2_PMOS DN2_PMOS DP2_NMOS DN2_NMOS VDDDRV2 VSS eb_predrv
+Xtx2 DP2_PMOS DN2_PMOS DP2_NMOS DN2_NMOS LINK2P LINK2N IBTX2 VCMB2 CMS2 ICM2 VDDTX2 VSS eb_tx_x2
+Xcm2 CMS2 ICM2 VCMB2 VDDCM2 VSS eb_cmfb
+Xterm2 LINK2P LINK2N CT2 VDD VSS eb_rterm_b
+
+* bias reference for both lanes
+* IOUT3 leaves the slice at a pin for the second receiver, so a diode load stands in.
+Xbias IBTX IBRX IBTX2 IOUT3 VDDBIAS VSS eb_bias_ref
+XLOAD3 IOUT3 IOUT3 VSS VSS sg13_lv_nmos w=2e-6 l=1e-6 ng=1
+
+* lane select, held at the first lane
+XMUX RECEIVED Y VSS VSS VDD VSS sg13g2_mux2_1
+
+* checker's sampler on the rising clock edge
+XRISE SAMPLE_RISE SAMPLE_RISE_N CLK RECEIVED VDD VDD VSS sg13g2_dfrbp_1
+
+* supplies, one for each block
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VDDDRV VDDDRV 0 {vdd}
+VDDTX VDDTX 0 {vdd}
+VDDCM VDDCM 0 {vdd}
+VDDRX VDDRX 0 {vdd}
+VDDBIAS VDDBIAS 0 {vdd}
+VDDDRV2 VDDDRV2 0 {vdd}
+VDDTX2 VDDTX2 0 {vdd}
+VDDCM2 VDDCM2 0 {vdd}
+
+.control
+* run to the falling clock edge after the 52nd rising one
+* The samplers are read just before their next edges, up to clock 51 and its fall.
+tran 10p 52.2n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata lane.data v(CLK) v(DATA) v(RECEIVED) v(SAMPLE_RISE)
+.endc
+
+.end
