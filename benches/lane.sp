@@ -58,8 +58,10 @@ XLOAD3 IOUT3 IOUT3 VSS VSS sg13_lv_nmos w=2e-6 l=1e-6 ng=1
 * lane select, held at the first lane
 XMUX RECEIVED Y VSS VSS VDD VSS sg13g2_mux2_1
 
-* checker's sampler on the rising clock edge
+* checker's samplers, one on each clock edge
 XRISE SAMPLE_RISE SAMPLE_RISE_N CLK RECEIVED VDD VDD VSS sg13g2_dfrbp_1
+XCLKB CLKB CLK VDD VSS sg13g2_inv_1
+XFALL SAMPLE_FALL SAMPLE_FALL_N CLKB RECEIVED VDD VDD VSS sg13g2_dfrbp_1
 
 * supplies, one for each block
 VDD VDD 0 {vdd}
@@ -79,7 +81,7 @@ VDDCM2 VDDCM2 0 {vdd}
 tran 10p 52.2n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata lane.data v(CLK) v(DATA) v(RECEIVED) v(SAMPLE_RISE)
+wrdata lane.data v(CLK) v(DATA) v(RECEIVED) v(SAMPLE_RISE) v(SAMPLE_FALL)
 .endc
 
 .end

@@ -17,7 +17,7 @@ SENT = "v(data)"
 RECEIVED = "v(received)"
 SAMPLERS = {"rise": "v(sample_rise)", "fall": "v(sample_fall)"}
 
-# the slice's generator: x^7 + x^6 + 1 from 7'h7f, data = state[6]
+# seed of the slice's generator (x^7 + x^6 + 1, data = state[6])
 SEED = 0x7F
 
 # the checker locks after this many good bits in a row
