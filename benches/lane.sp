@@ -1,4 +1,4 @@
-* lane: the link slice's first lane from its PRBS7 flop to the checker's sampler, on the slice's 1.0 ns clock
+* lane: the link slice's first lane from its PRBS7 flop to the checker's samplers, on the slice's 1.0 ns clock
 
 * bit clock, rising through mid-supply at 0.5 ns and every 1 ns after
 VCLK CLK 0 pulse(0 {vdd} 475p 50p 50p 450p 1n)
@@ -6,7 +6,7 @@ VCLK CLK 0 pulse(0 {vdd} 475p 50p 50p 450p 1n)
 * D of the generator's last flop, the slice's PRBS7 one bit ahead
 * The pattern starts from the seed 7'h7f, so the first edge loads a one, and the
 * edges sit 300 ps after each rising clock edge, as from the previous flop. After
-* bit 49 D holds, so that every edge of DATA reaches RECEIVED before the run ends.
+* bit 49 D holds, so that every edge of DATA reaches Y before the run ends.
 * bits 0 to 49: 11111110000001000001100001010001111001000101100111
 VNEXT NEXT 0 pwl(0 {vdd}
 + 6.775n {vdd} 6.825n 0 12.775n 0 12.825n {vdd}
@@ -18,9 +18,13 @@ VNEXT NEXT 0 pwl(0 {vdd}
 + 37.775n {vdd} 37.825n 0 40.775n 0 40.825n {vdd}
 + 41.775n {vdd} 41.825n 0 42.775n 0 42.825n {vdd}
 + 44.775n {vdd} 44.825n 0 46.775n 0 46.825n {vdd})
-* The operating point may leave this flop low, and its first edge then loads the
-* seed's first one, so the post step reads DATA from its first fall.
-XGEN DATA DATA_N CLK NEXT VDD VDD VSS sg13g2_dfrbp_1
+* The slice's flop holds the bit inverted and drives DATA through a kit inverter,
+* as synthesis maps a flop that resets to one. The operating point may leave DATA
+* low, and the first edge then loads the seed's first one, so the post step reads
+* DATA from its first fall.
+BNEXTN NEXT_N 0 V = {vdd} - v(NEXT)
+XGEN STATE_N CLK NEXT_N VDD VDD VSS sg13g2_dfrbpq_1
+XGENINV DATA STATE_N VDD VSS sg13g2_inv_1
 
 * first lane
 Xpre DATA DP_PMOS DN_PMOS DP_NMOS DN_NMOS VDDDRV VSS eb_predrv
@@ -43,25 +47,24 @@ CN1 TXN VSS 1.36f
 CN2 LINKN VSS 1.60f
 CN3 RXN VSS 0.24f
 
-* second lane, from the same DATA
-* Its receiver is not drawn, so its link nets end at the termination.
+* second eb_predrv, from the same DATA, into eb_tx_x2's gate pins
+* The pins' capacitance is lib/ebterm_tt.lib's, within 5% of ss and ff. The
+* second lane's transmitter, loop and termination are left out to halve the run.
 Xpre2 DATA DP2_PMOS DN2_PMOS DP2_NMOS DN2_NMOS VDDDRV2 VSS eb_predrv
-Xtx2 DP2_PMOS DN2_PMOS DP2_NMOS DN2_NMOS LINK2P LINK2N IBTX2 VCMB2 CMS2 ICM2 VDDTX2 VSS eb_tx_x2
-Xcm2 CMS2 ICM2 VCMB2 VDDCM2 VSS eb_cmfb
-Xterm2 LINK2P LINK2N CT2 VDD VSS eb_rterm_b
+CG2PP DP2_PMOS VSS 76.3f
+CG2PN DN2_PMOS VSS 76.2f
+CG2NP DP2_NMOS VSS 51.7f
+CG2NN DN2_NMOS VSS 51.6f
 
-* bias reference for both lanes
-* IOUT3 leaves the slice at a pin for the second receiver, so a diode load stands in.
-Xbias IBTX IBRX IBTX2 IOUT3 VDDBIAS VSS eb_bias_ref
+* bias reference, the outputs of the second lane into diode loads
+Xbias IBTX IBRX IOUT2 IOUT3 VDDBIAS VSS eb_bias_ref
+XLOAD2 IOUT2 IOUT2 VSS VSS sg13_lv_nmos w=2e-6 l=1e-6 ng=1
 XLOAD3 IOUT3 IOUT3 VSS VSS sg13_lv_nmos w=2e-6 l=1e-6 ng=1
 
-* lane select, held at the first lane
-XMUX RECEIVED Y VSS VSS VDD VSS sg13g2_mux2_1
-
-* checker's samplers, one on each clock edge
-XRISE SAMPLE_RISE SAMPLE_RISE_N CLK RECEIVED VDD VDD VSS sg13g2_dfrbp_1
+* the slice's samplers of Y, one on each clock edge, ahead of the lane select
+XRISE SAMPLE_RISE CLK Y VDD VDD VSS sg13g2_dfrbpq_1
 XCLKB CLKB CLK VDD VSS sg13g2_inv_1
-XFALL SAMPLE_FALL SAMPLE_FALL_N CLKB RECEIVED VDD VDD VSS sg13g2_dfrbp_1
+XFALL SAMPLE_FALL CLKB Y VDD VDD VSS sg13g2_dfrbpq_1
 
 * supplies, one for each block
 VDD VDD 0 {vdd}
@@ -72,8 +75,6 @@ VDDCM VDDCM 0 {vdd}
 VDDRX VDDRX 0 {vdd}
 VDDBIAS VDDBIAS 0 {vdd}
 VDDDRV2 VDDDRV2 0 {vdd}
-VDDTX2 VDDTX2 0 {vdd}
-VDDCM2 VDDCM2 0 {vdd}
 
 .control
 * run to the falling clock edge after the 52nd rising one
@@ -81,7 +82,7 @@ VDDCM2 VDDCM2 0 {vdd}
 tran 10p 52.2n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata lane.data v(CLK) v(DATA) v(RECEIVED) v(SAMPLE_RISE) v(SAMPLE_FALL)
+wrdata lane.data v(CLK) v(DATA) v(Y) v(SAMPLE_RISE) v(SAMPLE_FALL)
 .endc
 
 .end

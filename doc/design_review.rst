@@ -167,3 +167,11 @@ Each is now held by locked rows, which stay in ``signoff/pending`` until the cel
      - eb_rx_hyst is only checked at 100 mV, so neither its hysteresis nor its 20 mV sensitivity is measured, and no tx row runs on eb_tx_x2.
      - A bench measures both trip points of eb_rx_hyst at the three common modes, and eb_tx_x2 has rows of its own.
      - rows rx_hyst_width, rx_hyst_rise, rx_hyst_fall, rx_hyst_idd and rx_hyst_tpd, pending as ``ebterm:spec:rx_hyst_*``; the tx2 rows, met at tt, ss and ff
+   * - S4
+     - The lane's latency grows from about 0.58 ns at ff to 1.35 ns at ss, so its edges sweep across the checker's one sampling edge at the 1.0 ns clock.
+     - Each lane's Y is sampled on both clock edges, and the first phase to lock is kept.
+     - rows lane_errors and lane_bits, and the lane runs of ``make block-check``
+   * - S5
+     - An all-zero history satisfies the PRBS7 recurrence, so a lane held low read as locked with no error.
+     - Seven zeros with a zero sampled count as an error, as does a lane that sends no zero.
+     - the stuck-lane runs of ``make block-check``

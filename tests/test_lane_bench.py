@@ -10,7 +10,7 @@ import pytest
 from ebterm.charz import lane
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-HEADER = "time v(CLK) v(DATA) v(RECEIVED) v(SAMPLE_RISE) v(SAMPLE_FALL)"
+HEADER = "time v(CLK) v(DATA) v(Y) v(SAMPLE_RISE) v(SAMPLE_FALL)"
 VDD = 1.2
 STEP = 5e-12
 RAMP = 40e-12
@@ -55,7 +55,7 @@ def waves(rise_offset=1, fall_offset=1, rise_wrong=(), fall_wrong=(), delays=Non
     clocks = int((stop - FIRST_RISE) / PERIOD) + 1
     clock = [(rise_edge(k) + late, level) for k in range(clocks) for late, level in ((0, 1), (PERIOD / 2, 0))]
 
-    # DATA after clock k is bit k, RECEIVED follows each edge after its own delay
+    # DATA after clock k is bit k, Y follows each edge after its own delay
     data = [(rise_edge(k) + CLOCK_TO_Q, int(sent[k])) for k in range(1, len(sent)) if sent[k] != sent[k - 1]]
     if delays is None:
         delays = [800e-12] * len(data)

@@ -140,9 +140,9 @@ module prbs7_checker (
 
   reg  [4:0] waited;
   reg  valid, overdue;
-  wire rise_locked, fall_locked;
-  wire [7:0] rise_count, fall_count;
-  reg  chosen, decided, fall_better;
+  wire rise_error, fall_error, rise_locked, fall_locked;
+  reg  chosen, decided;
+  wire counted = decided ? (chosen ? fall_error : rise_error) : (rise_error && fall_error);
 
   // time since reset, to 31 clocks
   // The samples of the first two clocks are the samplers' reset values, and
@@ -159,13 +159,13 @@ module prbs7_checker (
       overdue <= waited >= 5'd30;
     end
 
-  // one check on each phase, and the first to lock is kept
+  // one check on each phase
   prbs7_check rise_check (
     .clk(clk), .rst_n(rst_n), .sampled(rise), .valid(valid), .overdue(overdue),
-    .error_count(rise_count), .locked(rise_locked));
+    .error(rise_error), .locked(rise_locked));
   prbs7_check fall_check (
     .clk(clk), .rst_n(rst_n), .sampled(fall), .valid(valid), .overdue(overdue),
-    .error_count(fall_count), .locked(fall_locked));
+    .error(fall_error), .locked(fall_locked));
 
   // keep the first phase to lock, the rising edge on a tie
   always @(posedge clk or negedge rst_n)
@@ -177,19 +177,20 @@ module prbs7_checker (
       chosen <= !rise_locked;
     end
 
-  // register the result; until a phase is kept, the count is the better phase's
-  // The two counts are compared a clock ahead of the choice, to keep the
-  // comparator out of the output register's path.
+  // saturating error count
+  // Until a phase is kept, a clock counts only when both phases see an error.
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      fall_better <= 1'b0;
+    if (!rst_n)
       error_count <= 8'd0;
+    else if (counted && error_count != 8'hff)
+      error_count <= error_count + 8'd1;
+
+  // lock of the kept phase
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n)
       locked <= 1'b0;
-    end else begin
-      fall_better <= fall_count < rise_count;
-      error_count <= (decided ? chosen : fall_better) ? fall_count : rise_count;
+    else
       locked <= decided && (chosen ? fall_locked : rise_locked);
-    end
 
 endmodule
 
@@ -199,13 +200,13 @@ module prbs7_check (
   input  sampled,
   input  valid,
   input  overdue,
-  output reg [7:0] error_count,
+  output reg error,
   output locked
 );
 
   reg  [6:0] history;
   reg        primed;
-  reg        error, compared;
+  reg        compared;
   reg  [4:0] good_run;
   wire       compare = valid && (primed || !sampled);
   wire       wrong = sampled != (history[6] ^ history[5]);
@@ -214,7 +215,7 @@ module prbs7_check (
   // as all ones and the compare starts at the first zero, whatever the lane's
   // latency. An all-zero history predicts a zero, so seven zeros with a zero
   // sampled are an error of their own, because PRBS7 never sends more than
-  // six. A lane that sends no zero counts errors once the first is overdue.
+  // six. A lane that sends no zero has errors once the first is overdue.
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       error <= 1'b0;
@@ -234,13 +235,6 @@ module prbs7_check (
       if (!sampled)
         primed <= 1'b1;
     end
-
-  // saturating error count
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      error_count <= 8'd0;
-    else if (error && error_count != 8'hff)
-      error_count <= error_count + 8'd1;
 
   // lock after 31 good bits in a row, lost on any error
   always @(posedge clk or negedge rst_n)

@@ -14,7 +14,7 @@ from ebterm.charz.predrv import crossings
 
 CLOCK = "v(clk)"
 SENT = "v(data)"
-RECEIVED = "v(received)"
+OUTPUT = "v(y)"
 SAMPLERS = {"rise": "v(sample_rise)", "fall": "v(sample_fall)"}
 
 # seed of the slice's generator (x^7 + x^6 + 1, data = state[6])
@@ -66,7 +66,7 @@ def read_waves(path, phases):
     names, rows = bits.read_rows(path)
     if names is None or names[0] != "time":
         raise WaveformError(f"{path}: the first line must name the columns, starting with time")
-    wanted = [CLOCK, SENT, RECEIVED] + [SAMPLERS[phase] for phase in phases]
+    wanted = [CLOCK, SENT, OUTPUT] + [SAMPLERS[phase] for phase in phases]
     missing = [name for name in wanted if name not in names]
     if missing:
         raise WaveformError(f"{path}: no column {', '.join(missing)}")
@@ -108,7 +108,7 @@ def read_levels(waves, name, times, vdd):
 
 
 def latencies(waves, rises, vdd):
-    """Time from the launching clock edge to RECEIVED for every edge of DATA, in order."""
+    """Time from the launching clock edge to Y for every edge of DATA, in order."""
     time = waves["time"]
     sent = crossings(time, waves[SENT], vdd / 2)
 
@@ -118,16 +118,16 @@ def latencies(waves, rises, vdd):
         raise WaveformError("DATA never falls, so the pattern never leaves the seed's ones")
     sent = sent[first:]
     start = sent[0][0]
-    received = [(at, rising) for at, rising in crossings(time, waves[RECEIVED], vdd / 2) if at > start]
+    received = [(at, rising) for at, rising in crossings(time, waves[OUTPUT], vdd / 2) if at > start]
     if len(received) != len(sent):
         raise WaveformError(f"DATA has {len(sent)} edges from its first fall at {start * 1e9:.3f} ns "
-                            f"and RECEIVED {len(received)}, so the edges cannot be paired")
+                            f"and Y {len(received)}, so the edges cannot be paired")
 
     # pair the edges in order and time each from its launching edge
     found = []
     for (out_at, out_rising), (in_at, in_rising) in zip(sent, received):
         if out_rising != in_rising:
-            raise WaveformError(f"the edge of DATA at {out_at * 1e9:.3f} ns is paired with an edge of RECEIVED "
+            raise WaveformError(f"the edge of DATA at {out_at * 1e9:.3f} ns is paired with an edge of Y "
                                 f"at {in_at * 1e9:.3f} ns that goes the other way")
         launch = rises[rises < out_at]
         if len(launch) == 0:
@@ -207,7 +207,7 @@ def figures(waves, vdd, count, phases):
 
     # time the lane
     delays = latencies(waves, rises, vdd)
-    print(f"{len(delays)} edges from DATA to RECEIVED, {1e12 * delays.min():.1f} ps to "
+    print(f"{len(delays)} edges from DATA to Y, {1e12 * delays.min():.1f} ps to "
           f"{1e12 * delays.max():.1f} ps", flush=True)
     lines = [f"lat_min_ps = {1e12 * delays.min():.1f}", f"lat_max_ps = {1e12 * delays.max():.1f}"]
 
