@@ -144,12 +144,16 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/*/*.lef) 
 # low or high from reset or after lock, with one wrong bit, and with the lane's latency, and the link
 # nets' routed resistance against an estimate from the routed DEF
 # The latency windows are the lane bench's figures at ff, tt and ss, each
-# widened at its late end by the kit sampler's setup time at that corner.
+# widened at its late end by the kit sampler's setup time at that corner, and
+# two windows across the rising-edge and the falling-edge sample, in which one
+# phase loses bits and the checker must keep the other.
 GATESIM := $(PYTHON) -m ebterm.block.gatesim
 GATESIM_RUNS := build/block/gatesim
-LANE_FF := 572:735
-LANE_TT := 820:1039
-LANE_SS := 1261:1551
+LANE_FF := 512:679
+LANE_TT := 726:950
+LANE_SS := 1108:1411
+LANE_ACROSS_RISE := 820:1039
+LANE_ACROSS_FALL := 1261:1551
 
 block-check: block | $(SETUP)
 	$(GATESIM) --folder $(GATESIM_RUNS)/routed
@@ -163,6 +167,8 @@ block-check: block | $(SETUP)
 	$(GATESIM) --lane $(LANE_FF) --folder $(GATESIM_RUNS)/lane_ff
 	$(GATESIM) --lane $(LANE_TT) --folder $(GATESIM_RUNS)/lane_tt
 	$(GATESIM) --lane $(LANE_SS) --folder $(GATESIM_RUNS)/lane_ss
+	$(GATESIM) --lane $(LANE_ACROSS_RISE) --folder $(GATESIM_RUNS)/lane_across_rise
+	$(GATESIM) --lane $(LANE_ACROSS_FALL) --folder $(GATESIM_RUNS)/lane_across_fall
 	$(PYTHON) -m ebterm.block.linknets
 
 cases: | $(SETUP)

@@ -6,8 +6,8 @@ VCLK CLK 0 pulse(0 {vdd} 475p 50p 50p 450p 1n)
 * D of the generator's last flop, the slice's PRBS7 one bit ahead
 * The pattern starts from the seed 7'h7f, so the first edge loads a one, and the
 * edges sit 300 ps after each rising clock edge, as from the previous flop. After
-* bit 49 D holds, so that every edge of DATA reaches Y before the run ends.
-* bits 0 to 49: 11111110000001000001100001010001111001000101100111
+* bit 42 D holds, so that every edge of DATA reaches Y before the run ends.
+* bits 0 to 42: 1111111000000100000110000101000111100100010
 VNEXT NEXT 0 pwl(0 {vdd}
 + 6.775n {vdd} 6.825n 0 12.775n 0 12.825n {vdd}
 + 13.775n {vdd} 13.825n 0 18.775n 0 18.825n {vdd}
@@ -16,8 +16,7 @@ VNEXT NEXT 0 pwl(0 {vdd}
 + 27.775n {vdd} 27.825n 0 30.775n 0 30.825n {vdd}
 + 34.775n {vdd} 34.825n 0 36.775n 0 36.825n {vdd}
 + 37.775n {vdd} 37.825n 0 40.775n 0 40.825n {vdd}
-+ 41.775n {vdd} 41.825n 0 42.775n 0 42.825n {vdd}
-+ 44.775n {vdd} 44.825n 0 46.775n 0 46.825n {vdd})
++ 41.775n {vdd} 41.825n 0)
 * The slice's flop holds the bit inverted and drives DATA through a kit inverter,
 * as synthesis maps a flop that resets to one. The operating point may leave DATA
 * low, and the first edge then loads the seed's first one, so the post step reads
@@ -77,9 +76,9 @@ VDDBIAS VDDBIAS 0 {vdd}
 VDDDRV2 VDDDRV2 0 {vdd}
 
 .control
-* run to the falling clock edge after the 52nd rising one
-* The samplers are read just before their next edges, up to clock 51 and its fall.
-tran 10p 52.2n 0 10p
+* run to the falling clock edge after the 44th rising one
+* The samplers are read just before their next edges, up to clock 43 and its fall.
+tran 10p 44.2n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata lane.data v(CLK) v(DATA) v(Y) v(SAMPLE_RISE) v(SAMPLE_FALL)

@@ -80,6 +80,9 @@ def write(folder, data, header=HEADER):
 
 def run(folder, capsys, *extra):
     """Figures printed by the post script, or its exit code and message when it fails."""
+    # the hand-made runs hold more bits than the deck's default
+    if "--bits" not in extra:
+        extra = ("--bits", str(BITS), *extra)
     code = lane.main(["--folder", str(folder), "--vdd", str(VDD), *extra])
     out, err = capsys.readouterr()
     print(out + err, end="")

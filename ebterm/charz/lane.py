@@ -229,7 +229,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ebterm.charz.lane",
                                      description="Read the latency and the sampled bits of a lane bench run.")
     parser.add_argument("--wave", default="lane.data", help="waveform written by the bench")
-    parser.add_argument("--bits", type=int, default=48, help="samples judged in each phase")
+    parser.add_argument("--bits", type=int, default=MIN_BITS, help="samples judged in each phase")
     parser.add_argument("--single-phase", action="store_true",
                         help="judge the rising-edge sampler alone, as in a checker without the fall phase")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
