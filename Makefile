@@ -149,8 +149,8 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard cells/*/*.lef) 
 # phase loses bits and the checker must keep the other.
 GATESIM := $(PYTHON) -m ebterm.block.gatesim
 GATESIM_RUNS := build/block/gatesim
-LANE_FF := 512:679
-LANE_TT := 726:950
+LANE_FF := 512:680
+LANE_TT := 726:951
 LANE_SS := 1108:1411
 LANE_ACROSS_RISE := 820:1039
 LANE_ACROSS_FALL := 1261:1551

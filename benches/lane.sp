@@ -35,15 +35,15 @@ Xrx RXP RXN Y IBRX VDDRX VSS eb_rx_cmp
 * routed link nets, transmitter to termination to receiver
 * Each segment takes a share of its net's capacitance in proportion to its
 * resistance, as for a wire of one width, and puts half of it at either end.
-RP1 TXP LINKP 141.9
-RP2 LINKP RXP 92.0
-CP1 TXP VSS 4.00f
-CP2 LINKP VSS 6.60f
-CP3 RXP VSS 2.60f
+RP1 TXP LINKP 143.6
+RP2 LINKP RXP 90.0
+CP1 TXP VSS 4.09f
+CP2 LINKP VSS 6.65f
+CP3 RXP VSS 2.56f
 RN1 TXN LINKN 63.8
-RN2 LINKN RXN 11.5
-CN1 TXN VSS 1.36f
-CN2 LINKN VSS 1.60f
+RN2 LINKN RXN 11.6
+CN1 TXN VSS 1.31f
+CN2 LINKN VSS 1.55f
 CN3 RXN VSS 0.24f
 
 * second eb_predrv, from the same DATA, into eb_tx_x2's gate pins

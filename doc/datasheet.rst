@@ -1015,11 +1015,48 @@ At ff the link sends every bit up to 6 Gb/s, the top of the list (latency 374.6 
 Link slice
 ----------
 
-The link slice (``blocks/link_slice/``) is a routed block of a lane and a half: a PRBS7 generator (x\ :sup:`7` + x\ :sup:`6` + 1) in sg13g2_stdcell drives eb_predrv, eb_tx_x1 sends the pattern through eb_rterm_s to eb_rx_cmp, and a self-synchronising PRBS7 checker samples Y.
+The link slice (``blocks/link_slice/``) is a routed block of a lane and a half: a PRBS7 generator (x\ :sup:`7` + x\ :sup:`6` + 1) in sg13g2_stdcell drives eb_predrv, eb_tx_x1 sends the pattern through eb_rterm_s to eb_rx_cmp, and a self-synchronising PRBS7 checker reads Y.
 eb_bias_ref feeds the lane's transmitter and receiver from IOUT0 and IOUT1.
 The second lane takes the same pattern through its own eb_predrv into eb_tx_x2 with its eb_cmfb and its termination eb_rterm_b, and its link nets end at pins where its receiver will sit.
-The checker counts errors up to 255 and raises ``locked`` after 31 good bits in a row.
-A select flop picks between the first lane's Y and the pin ``lane2_y``, which stands for the second lane's receiver until eb_rx_hyst is drawn.
+Each lane's Y is sampled on the rising and on the falling clock edge, and the falling-edge sample is retimed to the next rising edge.
+A select flop then picks between the first lane's samples and those of the pin ``lane2_y``, which stands for the second lane's receiver until eb_rx_hyst is drawn.
+The checker runs the PRBS7 check on each phase and keeps the first phase to reach 31 good bits in a row (the rising edge when both do so on one clock).
+From then on ``locked`` is that phase's lock, lost on any error and raised again after 31 good bits, and ``error_count`` counts its errors up to 255.
+Until a phase is kept, ``locked`` is low and a clock counts as an error only when both phases see one.
+Each check starts at the first zero it samples after reset, because the generator sends ones while it is held in reset, so the lane may take any number of clocks.
+
+A lane that is held low or high, from reset or after lock, counts an error every clock and never locks.
+The check counts an error when seven zeros in its history meet a sampled zero, which PRBS7 never sends, and counts one each clock while no zero has arrived 31 clocks after reset.
+
+The lane's latency runs from the clock edge that launches a bit to Y at the samplers' input.
+At the 1.0 ns bit clock it spans most of a clock over the corners, so each phase comes close to Y's edges at one corner (the falling edge at ff and the rising edge at tt), and at every corner one phase samples Y at least 226 ps away from its edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lane latency
+     - rising-edge sample after the launching edge
+     - falling-edge sample after the launching edge
+   * - ff (1.32 V, -40 C)
+     - 511.9 ps to 606.6 ps
+     - 1.0 ns, 393 ps after Y settles
+     - 1.5 ns, 12 ps before the next bit reaches Y
+   * - tt (1.2 V, 25 C)
+     - 725.8 ps to 838.4 ps
+     - 1.0 ns, 162 ps after Y settles
+     - 1.5 ns, 226 ps before the next bit reaches Y
+   * - ss (1.08 V, 125 C)
+     - 1107.8 ps to 1222.9 ps
+     - 2.0 ns, 108 ps before the next bit reaches Y
+     - 1.5 ns, 277 ps after Y settles
+
+These are from ``signoff sim signoff/ebterm.toml lane --corner tt,ss,ff`` (``benches/lane.sp``, read by ``ebterm.charz.lane``) on the extracted cells with the kit's transistor netlists.
+The bench drives DATA from a kit sg13g2_dfrbpq_1 and sg13g2_inv_1, as the routed netlist does, into both eb_predrv, the second loaded with eb_tx_x2's gate-pin capacitance.
+The first lane runs over its routed link nets (the resistance and capacitance in the table below) into the slice's two kit sg13g2_dfrbpq_1 samplers on an ideal 1 GHz clock.
+Rows lane_errors and lane_bits compare 40 samples of each phase with the sent bits and take the errors of the phase that the checker keeps.
+Both phases read every bit right at tt, ss and ff, and the checker keeps the rising edge at each corner.
+At tt the kept sample lies 49 ps past the kit flop's 112 ps setup time.
 Each eb_cmfb is abutted under its transmitter, where their VCMB, CMS and ICM pins meet, and each termination's CT is a pin.
 
 .. list-table::
@@ -1068,26 +1105,65 @@ The nets on the lane cells' pins are marked do-not-touch, so that no buffer land
    * - core
      - 216.0 um by 105.84 um
    * - placed cells
-     - 14680 um\ :sup:`2`, 64% of the core
+     - 17462 um\ :sup:`2`, 76% of the core
    * - blocks
      - eb_bias_ref; eb_tx_x1 with eb_cmfb, eb_rterm_s and eb_rx_cmp; eb_tx_x2 with eb_cmfb and eb_rterm_b
    * - row cells
      - two eb_predrv, one eb_tap_guard and one eb_fill
    * - kit logic
-     - 33 flip-flops, 66 combinational cells, 14 inverters, 48 buffers (9 in the clock tree)
+     - 62 flip-flops, 131 multi-input cells, 21 inverters (4 in the clock tree), 61 buffers (18 in the clock tree)
    * - fill
-     - 567 kit fill and decap cells
+     - 386 fill cells
+   * - setup slack
+     - 0.07 ns at the flow's typical corner, 1.0 ns clock
    * - flow time
-     - 4 min 3 s on two cores
+     - 8 min 43 s on two cores
 
-The figures are from ``make block`` (the flow's ``6_report.log``), and the time from ``taskset -c 0,1 make block JOBS=2``.
-The flow has no random seed; on the first lane alone a run on eight cores wrote the same DEF as a run on two, and the whole block reads the same area on eight and on two.
+The figures are from ``make block`` (the flow's ``6_report.log``, and ``6_finish.rpt`` for the slack), and the time from ``taskset -c 0,1 make block JOBS=2``.
+The flow has no random seed; on the first lane alone a run on eight cores wrote the same DEF as a run on two, and the whole block reads the same area on four cores and on two.
 signoff's routed check passes on the block (12 of 12 items, the kit's DRC deck and LVS of the whole block, ``signoff run signoff/ebterm.toml --only routed``).
 
 ``make block-check`` runs the routed netlist at gate level in Icarus Verilog, with the kit's cell models and the project's cells' Verilog models, for 300 clock cycles.
-The lane locks with no error.
-A copy of the netlist with the two link nets swapped at the receiver (``tests/faults/link_swap.patch``) counts 255 errors and never locks.
 The kit's cell models are run without their specify blocks, so the run checks function and not timing.
+For the runs with a lane latency, eb_rx_cmp's model gives way to ``blocks/link_slice/lane_delay.v``, which delays each edge of Y by a fixed-seed draw from a window after the launching clock edge, so that a sampler whose edge lies inside the window reads the old or the new bit.
+The windows at ff, tt and ss are the lane bench's latencies, widened at their late end by the kit flop's setup time at that corner, and two more lie across the rising-edge and the falling-edge sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - error_count
+     - locked
+   * - the routed netlist
+     - 0
+     - 1
+   * - the two link nets swapped at the receiver (``tests/faults/link_swap.patch``)
+     - 255
+     - 0
+   * - Y held low from reset
+     - 255
+     - 0
+   * - Y held high from reset
+     - 255
+     - 0
+   * - Y held low from cycle 100
+     - 197
+     - 0
+   * - Y held high from cycle 100
+     - 195
+     - 0
+   * - Y inverted for one bit at cycle 150
+     - 3
+     - 1
+   * - lane latency 1309 ps
+     - 0
+     - 1
+   * - lane latency 512 ps to 680 ps (ff), 726 ps to 951 ps (tt) and 1108 ps to 1411 ps (ss)
+     - 0
+     - 1
+   * - lane latency 820 ps to 1039 ps and 1261 ps to 1551 ps, across one sample
+     - 0
+     - 1
 
 The link nets are routed as signal nets at the platform's default width.
 Their resistance is read from OpenRCX's SPEF of the final layout by ``python -m ebterm.block.linknets``, which also estimates each net from the routed DEF and the kit's technology LEF (squares at the default width, 20 ohm for each via cut) and fails when the two differ by more than 25% in resistance or 40% in capacitance.
@@ -1102,17 +1178,17 @@ Their resistance is read from OpenRCX's SPEF of the final layout by ``python -m 
      - all wires, extracted
      - all wires, estimated from the DEF
    * - link_p
-     - 141.9 ohm
-     - 92.0 ohm
-     - 13.2 fF
-     - 233.8 ohm
-     - 242.1 ohm, 10.9 fF
+     - 143.6 ohm
+     - 90.0 ohm
+     - 13.3 fF
+     - 233.6 ohm
+     - 242.0 ohm, 10.9 fF
    * - link_n
      - 63.8 ohm
-     - 11.5 ohm
-     - 3.2 fF
+     - 11.6 ohm
+     - 3.1 fF
      - 75.3 ohm
-     - 77.2 ohm, 3.1 fF
+     - 77.3 ohm, 3.1 fF
 
 The transmitter's OUTP and OUTN sit on opposite sides of the cell, so link_p leaves the transmitter on its left and runs down and across eb_cmfb on Metal5 to the termination on its right.
 Most of each net's resistance is in its single-cut vias: five of them (100 ohm at 20 ohm a cut) and 84 um of wire between the transmitter and the termination on link_p, three of them on link_n.

@@ -105,9 +105,9 @@ Where the part is not built yet, the last column names the row of ``signoff/pend
      - eb_cmfb takes a 10 uA copy from its own transmitter across the abutment (ICM) and builds its 0.60 V reference through 60 kohm of rppd, so one reference serves two transmitters and two receivers.
      - the ICM pin of eb_tx_x1 and the tx rows with eb_cmfb, met at tt, ss and ff; the second lane of the link slice is pending (``plan:block:link_slice_lane2``).
    * - R19
-     - At ss and 0.45 V the first comparator has |mean| + 3 sigma of 20.4 mV over 200 samples, so eb_rx_hyst's falling trip on the same input stage lands near -25 mV.
+     - At ss and 0.45 V the first comparator has \|mean\| + 3 sigma of 20.4 mV over 200 samples, so eb_rx_hyst's falling trip on the same input stage lands near -25 mV.
      - high
-     - The shared input stage targets |mean| + 3 sigma of at most 10 mV over 200 samples at each corner and common mode, and the comparator's front end is redesigned before eb_rx_hyst is drawn.
+     - The shared input stage targets \|mean\| + 3 sigma of at most 10 mV over 200 samples at each corner and common mode, and the comparator's front end is redesigned before eb_rx_hyst is drawn.
      - the receiver front-end issue (200-sample study outside CI, rx_offset and rx_tpd timed again); rx_hyst_rise and rx_hyst_fall pending with eb_rx_hyst (``ebterm:spec:rx_hyst_rise``, ``ebterm:spec:rx_hyst_fall``).
    * - R20
      - At ss a crossing of one shared pair between 35% and 65% of VDD turns all four bridge switches off together, and the common mode dips to 0.47 V on every edge.
@@ -168,7 +168,7 @@ Each is now held by locked rows, which stay in ``signoff/pending`` until the cel
      - A bench measures both trip points of eb_rx_hyst at the three common modes, and eb_tx_x2 has rows of its own.
      - rows rx_hyst_width, rx_hyst_rise, rx_hyst_fall, rx_hyst_idd and rx_hyst_tpd, pending as ``ebterm:spec:rx_hyst_*``; the tx2 rows, met at tt, ss and ff
    * - S4
-     - The lane's latency grows from about 0.58 ns at ff to 1.35 ns at ss, so its edges sweep across the checker's one sampling edge at the 1.0 ns clock.
+     - The lane's latency, 0.58 ns at ff to 1.35 ns at ss with the select mux ahead of the sampler, swept its edges across the checker's one sampling edge at the 1.0 ns clock.
      - Each lane's Y is sampled on both clock edges, and the first phase to lock is kept.
      - rows lane_errors and lane_bits, and the lane runs of ``make block-check``
    * - S5
