@@ -66,6 +66,42 @@ def read_rows(path):
     return (names if header else None), rows
 
 
+def read_columns(path, wanted):
+    """Time and the wanted columns of an ngspice wrdata file written with wr_vecnames."""
+    names, rows = read_rows(path)
+    if names is None:
+        raise WaveformError(f"{path}: the first line must name the columns, starting with time")
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)}")
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: {len(rows)} rows are no waveform")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise WaveformError(f"{path}: a value that is not finite")
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time does not rise at every point")
+    return {name: data[:, names.index(name)] for name in ["time"] + list(wanted)}
+
+
+def add_run_options(parser, vdd_help="supply in V (default $SIGNOFF_VDD)"):
+    """The run folder and the supply, from signoff's environment by default."""
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help=vdd_help)
+
+
+def run_supply(parser, args):
+    """The supply of a run, after checking that the run folder and the supply were given."""
+    if not args.folder:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    if args.vdd is None:
+        parser.error("no supply: give --vdd or set SIGNOFF_VDD")
+    vdd = float(args.vdd)
+    if not math.isfinite(vdd) or vdd <= 0:
+        parser.error(f"supply {args.vdd} is not a positive number")
+    return vdd
+
+
 def read_wave(path, column="v(y)"):
     """Time and one signal from an ngspice wrdata file, with or without its header line."""
     names, rows = read_rows(path)
@@ -274,20 +310,12 @@ def main(argv=None):
                                      description="Count wrong bits at Y in each segment of a link or rx bench run.")
     parser.add_argument("--pattern", required=True, help="sent bits, first bit first (e.g. 1011)")
     parser.add_argument("--segments", default="link.segments", help="segment table written by the bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply in V, Y is read at half of it (default $SIGNOFF_VDD)")
+    add_run_options(parser, "supply in V, Y is read at half of it (default $SIGNOFF_VDD)")
     parser.add_argument("--rate", type=float, default=1.0, help="rate in Gb/s of bit_errors and epb_pj")
     parser.add_argument("--rates-only", action="store_true",
                         help="print only rate_gbps, from a table of rate_gbps start_s period_s wave (the rx bench)")
     args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
-    if args.vdd is None:
-        parser.error("no supply: give --vdd or set SIGNOFF_VDD")
-    vdd = float(args.vdd)
-    if not math.isfinite(vdd) or vdd <= 0:
-        parser.error(f"supply {args.vdd} is not a positive number")
+    vdd = run_supply(parser, args)
     try:
         if args.rates_only:
             lines = check_rates(args.folder, args.segments, args.pattern, vdd)

@@ -63,21 +63,7 @@ def prbs7(count):
 
 def read_waves(path, phases):
     """Time and the lane's columns from an ngspice wrdata file written with wr_vecnames."""
-    names, rows = bits.read_rows(path)
-    if names is None or names[0] != "time":
-        raise WaveformError(f"{path}: the first line must name the columns, starting with time")
-    wanted = [CLOCK, SENT, OUTPUT] + [SAMPLERS[phase] for phase in phases]
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: {len(rows)} rows are no waveform")
-    data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)):
-        raise WaveformError(f"{path}: a value that is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not rise at every point")
-    return {name: data[:, names.index(name)] for name in ["time"] + wanted}
+    return bits.read_columns(path, [CLOCK, SENT, OUTPUT] + [SAMPLERS[phase] for phase in phases])
 
 
 def clock_edges(waves, vdd):
@@ -232,17 +218,9 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=MIN_BITS, help="samples judged in each phase")
     parser.add_argument("--single-phase", action="store_true",
                         help="judge the rising-edge sampler alone, as in a checker without the fall phase")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply in V (default $SIGNOFF_VDD)")
+    bits.add_run_options(parser)
     args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
-    if args.vdd is None:
-        parser.error("no supply: give --vdd or set SIGNOFF_VDD")
-    vdd = float(args.vdd)
-    if not math.isfinite(vdd) or vdd <= 0:
-        parser.error(f"supply {args.vdd} is not a positive number")
+    vdd = bits.run_supply(parser, args)
     phases = ["rise"] if args.single_phase else ["rise", "fall"]
     try:
         waves = read_waves(os.path.join(args.folder, args.wave), phases)

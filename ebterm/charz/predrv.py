@@ -32,21 +32,7 @@ class Edge:
 
 def read_waves(path):
     """Time and every named column of an ngspice wrdata file written with wr_vecnames."""
-    names, rows = bits.read_rows(path)
-    if names is None:
-        raise WaveformError(f"{path}: the first line must name the columns, starting with time")
-    wanted = [INPUT] + [name for pair in PAIRS.values() for name in pair]
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: {len(rows)} rows are no waveform")
-    data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)):
-        raise WaveformError(f"{path}: a value that is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not rise at every point")
-    return {name: data[:, names.index(name)] for name in ["time"] + wanted}
+    return bits.read_columns(path, [INPUT] + [name for pair in PAIRS.values() for name in pair])
 
 
 def crossings(time, y, level):
@@ -127,16 +113,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ebterm.charz.predrv",
                                      description="Read the skew and crossing levels of a predrv bench run.")
     parser.add_argument("--wave", default="predrv.data", help="waveform written by the bench")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"),
-                        help="supply in V (default $SIGNOFF_VDD)")
+    bits.add_run_options(parser)
     args = parser.parse_args(argv)
-    if not args.folder:
-        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
-    if args.vdd is None:
-        parser.error("no supply: give --vdd or set SIGNOFF_VDD")
+    vdd = bits.run_supply(parser, args)
     try:
-        edges = read_edges(read_waves(os.path.join(args.folder, args.wave)), float(args.vdd))
+        edges = read_edges(read_waves(os.path.join(args.folder, args.wave)), vdd)
     except WaveformError as error:
         print(f"predrv: {error}", file=sys.stderr)
         return 1
