@@ -1056,6 +1056,29 @@ The bench drives DATA from a kit sg13g2_dfrbpq_1 and sg13g2_inv_1, as the routed
 The first lane runs over its routed link nets (the resistance and capacitance in the table below) into the slice's two kit sg13g2_dfrbpq_1 samplers on an ideal 1 GHz clock.
 Rows lane_errors and lane_bits compare 40 samples of each phase with the sent bits and take the errors of the phase that the checker keeps.
 Both phases read every bit right at tt, ss and ff, and the checker keeps the rising edge at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - lane_errors
+     - wrong bits of the kept phase
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lane_bits
+     - samples compared in each phase
+     - at least 32
+     - 40
+     - 40
+     - 40
+
 At tt the kept sample lies 49 ps past the kit flop's 112 ps setup time.
 Each eb_cmfb is abutted under its transmitter, where their VCMB, CMS and ICM pins meet, and each termination's CT is a pin.
 
